@@ -1,0 +1,235 @@
+"""Whole-converter runs for the command benches: calibration by kosa_cal, then sines at the code found."""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import waves  # noqa: E402
+
+ROOT = Path.cwd()
+CLOCK_PERIOD = 31.25e-6
+RESET_RELEASE = 5e-6
+CAL_END = 2.75e-3
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in names}
+
+
+def link_logic(folder):
+    """Link the compiled calibration logic into the run folder.
+
+    ngspice lowercases the paths in d_cosim's sim_args, so the model names a
+    short relative link instead of the project path.
+    """
+    design = ROOT / "build/rtl/kosa_cal.vvp"
+    if not design.is_file():
+        raise SimulationError(f"{design} is missing: run make rtl")
+    link = Path(folder) / "cosim_kosa_cal.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(design)
+    return "./" + link.name
+
+
+def inline(path):
+    """A project file as deck text, with the logic's path resolved and .include lines inlined."""
+    text = Path(path).read_text()
+    text = text.replace("$ROOT/build/rtl/kosa_cal.vvp", link_logic(environment()["SIGNOFF_DIR"]))
+    if any("$ROOT" in line for line in text.splitlines() if not line.lstrip().startswith("*")):
+        raise SimulationError(f"{path}: unresolved $ROOT")
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if match and not match.group(1).startswith("/"):
+            lines.append(inline(ROOT / match.group(1)))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def spiceinit(folder):
+    """ngspice start-up file with the kit's compiled device models."""
+    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    models = sorted(osdi.glob("*.osdi"))
+    if not models:
+        raise SimulationError(f"no OSDI models under {osdi}")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {model}" for model in models]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def deck(title, body, control, options="method=gear reltol=1e-4"):
+    env = environment()
+    parts = [
+        f"* {title}",
+        Path(env["SIGNOFF_HEADER"]).read_text(),
+        Path(env["SIGNOFF_NETLIST"]).read_text(),
+        inline(ROOT / "cells/kosa_core.spice"),
+        inline(ROOT / "benches/include/pins.spice"),
+        inline(ROOT / "benches/include/kosa_cal_cosim.spice"),
+        body,
+        f".option {options}",
+        ".control",
+        control,
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(parts) + "\n"
+
+
+def run(name, text):
+    """Run one deck in the signoff run folder; any ngspice error fails the bench."""
+    folder = Path(environment()["SIGNOFF_DIR"])
+    spiceinit(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    output_text = log.read_text()
+    bad = [line for line in output_text.splitlines()
+           if re.search(r"\berror\b|timestep too small|singular matrix|no such", line, re.IGNORECASE)]
+    if result.returncode != 0 or bad:
+        raise SimulationError(f"{name}: ngspice exit {result.returncode}: {'; '.join(bad[:3])} (see {log})")
+    return output_text
+
+
+def printed(text, name):
+    match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", text, re.MULTILINE)
+    if not match:
+        raise SimulationError(f"ngspice did not print {name}")
+    value = float(match.group(1))
+    if not math.isfinite(value):
+        raise SimulationError(f"{name} is not finite")
+    return value
+
+
+BENCH = """
+Vdd VDD 0 {vdd}
+Xrefs ICAL IREF 0 kosa_refs
+
+* next stage, 0.6 V through 100 kohm and 1 pF
+Rload OUT LOAD 100k
+Cload OUT 0 1p
+Vload LOAD 0 0.6
+
+* electrode, at its RMS value for the operating point
+.param hold=0 fixcode=16 apk=0 frq=100k
+Bel 0 ELS I = time <= 0 ? apk/sqrt(2) : apk*sin(2*pi*frq*time)
+Vels ELS IIN 0
+Rel IIN 0 1G
+Cel IIN 0 1p
+
+* clock and reset through 1 kohm into kit inverters; reset is held while the code is held
+Vclk CLKS 0 PULSE({vdd} 0 10u 5n 5n 15.62u 31.25u)
+Rclk CLKS CLKR 1k
+Xclk CLK CLKR VDD 0 sg13g2_inv_1
+Vrst RSTS 0 PWL(0 0 1u 0 1.005u {vdd} 5u {vdd} 5.005u {hold*vdd})
+Rrst RSTS RSTR 1k
+Xrst RST_N RSTR VDD 0 sg13g2_inv_1
+
+Xlogic VDD 0 CLK RST_N COMP T0 T1 T2 T3 T4 CAL CHOP DONE LIMIT kosa_cal_logic hold={hold} code={fixcode}
+Xdut VDD 0 IIN ICAL IREF OUT T0 T1 T2 T3 T4 CAL CHOP COMP kosa_core
+"""
+
+CALIBRATE = """
+save v(t0) v(t1) v(t2) v(t3) v(t4) v(done) v(limit)
+tran 200n {end}
+let half = {vdd}/2
+meas tran b0 find v(t0) at={at}
+meas tran b1 find v(t1) at={at}
+meas tran b2 find v(t2) at={at}
+meas tran b3 find v(t3) at={at}
+meas tran b4 find v(t4) at={at}
+meas tran lim find v(limit) at={at}
+meas tran dn find v(done) at={at}
+let code = (b0 gt half) + 2*(b1 gt half) + 4*(b2 gt half) + 8*(b3 gt half) + 16*(b4 gt half)
+let limit = lim gt half
+let done = dn gt half
+echo "code = $&code"
+echo "limit = $&limit"
+echo "done = $&done"
+alterparam hold=1
+alterparam fixcode=$&code
+destroy all
+"""
+
+CASE = """
+alterparam apk={apk}
+alterparam frq={frq}
+reset
+save i(vels) i(vload)
+tran {step} {stop} 0 {step}
+wrdata {file} i(vels) i(vload)
+destroy all
+"""
+
+
+def settle_time(amplitude):
+    """Time constant of the closed loop, xi UT C / (2 Iout), at this amplitude's RMS."""
+    return 1.3 * 0.02585 * 104e-12 / (2 * amplitude / math.sqrt(2))
+
+
+def case_plan(amplitude, frequency):
+    period = 1.0 / frequency
+    tau = settle_time(amplitude)
+    window = max(2, math.ceil(tau / period)) * period
+    stop = 3 * math.ceil(tau / period) * period + 3 * window
+    return {"window": window, "stop": stop, "step": period / 40}
+
+
+def converter_run(name, cases, hold_code=None):
+    """Calibrate (or hold a code), then run each (amplitude, frequency) case at that code.
+
+    Returns the code, limit, and for each case the true RMS of the electrode current and
+    the settled mean of I(OUT), both over whole periods.
+    """
+    vdd = float(environment()["SIGNOFF_VDD"])
+    control = []
+    if hold_code is None:
+        control.append(CALIBRATE.format(end=CAL_END, at=CAL_END - 5e-6, vdd=vdd))
+    else:
+        control.append(f"alterparam hold=1\nalterparam fixcode={hold_code}\necho \"code = {hold_code}\"")
+    plans = []
+    for index, (amplitude, frequency) in enumerate(cases):
+        plan = case_plan(amplitude, frequency)
+        plan.update(amplitude=amplitude, frequency=frequency, file=f"{name}_case{index}.txt")
+        plans.append(plan)
+        control.append(CASE.format(apk=amplitude, frq=frequency, step=plan["step"], stop=plan["stop"], file=plan["file"]))
+    output = run(name, deck(f"{name}: kosa_core with kosa_cal", BENCH, "\n".join(control)))
+
+    result = {"code": int(round(printed(output, "code"))), "cases": []}
+    if hold_code is None:
+        result["limit"] = int(round(printed(output, "limit")))
+        if printed(output, "done") < 0.5:
+            raise SimulationError("calibration did not finish")
+    folder = Path(environment()["SIGNOFF_DIR"])
+    for plan in plans:
+        table = waves.read_table(folder / plan["file"], ["iel", "iout"])
+        t, stop, window = table["x"], plan["stop"], plan["window"]
+        means = [waves.mean(t, table["iout"], stop - (k + 1) * window, stop - k * window) for k in (2, 1, 0)]
+        true = waves.rms(t, table["iel"], stop - window, stop)
+        measured = waves.settled(means)
+        result["cases"].append({"amplitude": plan["amplitude"], "frequency": plan["frequency"],
+                                "true": true, "measured": measured,
+                                "error": 100.0 * (measured - true) / true})
+    return result
+
+
+def report(result, stream=sys.stdout):
+    for case in result["cases"]:
+        print(f"# {case['amplitude'] * 1e9:.0f} nA peak, {case['frequency'] / 1e3:.0f} kHz: true "
+              f"{case['true'] * 1e9:.3f} nA, out {case['measured'] * 1e9:.3f} nA, {case['error']:+.2f} %", file=stream)

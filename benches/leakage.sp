@@ -1,0 +1,44 @@
+* leakage: OUT at codes 0 and 31 with the output devices off, start-up injector when idle
+.include benches/include/pins.spice
+.param tcode=0
+Vdd VDD 0 {vdd}
+Xrefs ICAL IREF 0 kosa_refs
+* next stage, 0.6 V through 100 kohm and 1 pF
+Rload OUT LOAD 100k
+Cload OUT 0 1p
+Vload LOAD 0 0.6
+Xlevels VDD 0 T0 T1 T2 T3 T4 CAL CHOP kosa_levels code={tcode}
+Iel 0 IIN 0
+Rel IIN 0 1G
+Cel IIN 0 1p
+
+* blocks of the output path, with VCP driven from the bench
+Xbias VDD 0 IREF VBN VCN VBP kosa_bias
+Xswitch VDD 0 IIN ICAL X TO OUT CN CAL CHOP kosa_cal_switch
+Vx X 0 0.35
+Xlpf VDD 0 VCP VBN kosa_lpf
+Xtrim VDD 0 VCP TO T0 T1 T2 T3 T4 kosa_trim
+Xcomp VDD 0 CN COMP CAL VBN VCN VBP kosa_comp
+
+* VCP at VDD, or at the level of 100 nA taken from a replica of the log device
+.param atrest=1
+Irep VR 0 100n
+XMrep VR VR VDD VDD sg13_lv_pmos w=50u l=12u ng=100
+Bvcp VF 0 V = atrest > 0.5 ? vdd : v(VR)
+Vvcp VF VCP 0
+.control
+op
+let leak0 = 1e12*i(vload)
+echo "leak_out_code0_pa = $&leak0"
+alterparam tcode=31
+reset
+op
+let leak31 = 1e12*i(vload)
+echo "leak_out_code31_pa = $&leak31"
+alterparam atrest=0
+reset
+op
+let inj = 1e12*abs(100e-9 - abs(i(vvcp)))
+echo "vcp_leak_pa = $&inj"
+.endc
+.end

@@ -1,0 +1,91 @@
+* kosa_cal_switch routing and chopping mirror
+.option method=gear reltol=1e-4
+
+Vdd vdd 0 {vdd}
+Vddl vddl 0 {vdd}
+
+* bias and comparator, which clamps CN
+Iref 0 iref 100n
+Rref iref 0 10G
+Cref iref 0 0.5p
+Xbias vdd 0 iref vbn vcn vbp kosa_bias
+Xcomp vdd 0 cn comp cal vbn vcn vbp kosa_comp
+
+* logic inputs through kit buffers
+Vcal cal_in 0 0
+Vchop chop_in 0 0
+Xbcal cal cal_in vddl 0 sg13g2_buf_1
+Xbchop chop chop_in vddl 0 sg13g2_buf_1
+
+* electrode source, idle
+Iel 0 iin 0
+Rel iin 0 1G
+Cel iin 0 1p
+
+* calibration current
+Ical 0 ical 100n
+Rcal ical 0 10G
+Ccal ical 0 0.5p
+
+* X held by the rectifier, modelled by a source
+Vx x 0 0.35
+
+* trimmed output, one PMOS 100 nA unit on VBP
+XMto to vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+
+* next stage on OUT
+Vout out outl 0
+Rout outl nx 100k
+Vnx nx 0 0.6
+Cout out 0 1p
+
+Xdut vdd 0 iin ical x to out cn cal chop kosa_cal_switch
+
+.control
+save i(vx) i(vout) v(vdd) v(iin)
+
+* normal, idle electrode: leakage into X apart from the electrode's own 1 Gohm
+op
+let supply = v(vdd)
+set vs = $&supply
+let leak = i(vx) + v(iin)/1e9
+echo "leak_x_pa = $&leak"
+let o = i(vout)
+echo "out_normal_na = $&o"
+
+* normal, 50 nA from the electrode
+alter iel dc = 50n
+op
+echo "x_normal_na = $&i(vx)"
+alter iel dc = 0
+
+* calibration, direct
+alter vcal dc = $vs
+op
+let direct = i(vx)
+set idirect = $&direct
+echo "x_direct_na = $&direct"
+let o = i(vout)
+echo "out_cal_na = $&o"
+
+* calibration, through the mirror
+alter vchop dc = $vs
+op
+let mirror = i(vx)
+echo "x_mirror_na = $&mirror"
+let ratio = -mirror/$idirect
+echo "chop_ratio = $&ratio"
+
+* chopping at 8 kHz, charge over each half period of the third cycle
+alter @vchop[pulse] = [ 0 $vs 62.5u 5n 5n 62.495u 125u ]
+tran 20n 375u 0 100n
+meas tran q_in integ i(vx) from=250u to=312.5u
+meas tran q_out integ i(vx) from=312.5u to=375u
+let qratio = -q_out/q_in
+echo "chop_charge_ratio = $&qratio"
+let magnitude = abs(i(vx))
+meas tran q_abs integ magnitude from=250u to=375u
+let abserr = 100*(q_abs/(125u*$idirect) - 1)
+echo "chop_abs_pct = $&abserr"
+.endc
+.end

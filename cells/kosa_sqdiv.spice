@@ -1,0 +1,38 @@
+* kosa_sqdiv: up-down translinear squarer/divider, Isq = r^2 / Iout
+.subckt kosa_sqdiv VDD VSS GN VCP VBN VBP
+
+* The loop is Mc, Ma (branch A, both carry r) and Md, Mb (branch B).
+* Mc and Md share GN, Ma and Mb share GP, and bulks stay on the rails,
+* so Ic/Id = exp((VB - VA)/UT) and Ia/Ib = exp((VA - VB)/UT) with unit
+* exponents whatever the slope factors: r * r = Isq * Iout.
+
+* branch A, r in from the rectifier
+XMcc GN GN GC VSS sg13_lv_nmos w=6u l=1u
+XMc GC GN A VSS sg13_lv_nmos w=2u l=2u
+XMa VSS GP A VDD sg13_lv_pmos w=12u l=1u
+
+* branch B
+XMdc VCP GN DC VSS sg13_lv_nmos w=6u l=1u
+XMd DC GN B VSS sg13_lv_nmos w=2u l=2u
+XMb NFB GP B VDD sg13_lv_pmos w=12u l=1u
+
+* Iout copy for the divider input, same 100 fingers as the log device
+XMcp IFB VCP VDD VDD sg13_lv_pmos w=50u l=12u ng=100
+XMnd IFB IFB VSS VSS sg13_lv_nmos w=0.5u l=8u
+XMns NFB IFB VSS VSS sg13_lv_nmos w=0.5u l=8u
+
+* node B regulation, Mf sinks I0 + Isq - Iout
+XMf B NFB VSS VSS sg13_lv_nmos w=1u l=1u
+XMi0a B VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=2
+XMi0b B VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=2
+XMi0c B VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=2
+
+* GP bias
+R1 GP VSS 1
+
+Cw1 GN VSS 5f
+Cw2 A VSS 3f
+Cw3 B VSS 3f
+Cw4 NFB VSS 3f
+Cw5 GP VSS 5f
+.ends kosa_sqdiv
