@@ -23,10 +23,7 @@ signoff: rtl
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \
-	for config in $(CONFIGS); do \
-	  tail -n 1 build/signoff/$$(basename $$config .toml)/verdict.txt 2>/dev/null; \
-	done; \
-	echo "Open items (signoff/pending):"; grep -v '^\s*\(#\|$$\)' signoff/pending; \
+	echo "Open items (signoff/pending):"; grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending || true; \
 	exit $$status
 
 # single bench at one corner while designing, e.g. make sim BENCH=ripple CORNER=typ

@@ -107,6 +107,29 @@ def run(name, text):
     return output_text
 
 
+DRAWN = ["kosa_sqdiv", "kosa_lpf", "kosa_trim"]
+
+
+def drawn_extracted():
+    """How many of the drawn blocks reach the run as extracted netlists.
+
+    A block counts as extracted when its subcircuit in the run's netlist no
+    longer carries the device lines of its schematic.
+    """
+    netlist = Path(environment()["SIGNOFF_NETLIST"]).read_text()
+    count = 0
+    for cell in DRAWN:
+        match = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends", netlist, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        if not match:
+            raise SimulationError(f"{cell} is missing from the run's netlist")
+        schematic = [line.split()[0] for line in (ROOT / f"cells/{cell}.spice").read_text().splitlines()
+                     if line and line[0] in "XxMm"]
+        body = {line.split()[0] for line in match.group(0).splitlines() if line.strip()}
+        if not all(device in body for device in schematic):
+            count += 1
+    return count
+
+
 def printed(text, name):
     match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", text, re.MULTILINE)
     if not match:
@@ -191,31 +214,40 @@ def case_plan(amplitude, frequency):
     return {"window": window, "stop": stop, "step": period / 40}
 
 
-def converter_run(name, cases, hold_code=None):
-    """Calibrate (or hold a code), then run each (amplitude, frequency) case at that code.
+def converter_run(name, cases, untrimmed=()):
+    """Calibrate with kosa_cal, then run each (amplitude, frequency) case at the code found.
 
-    Returns the code, limit, and for each case the true RMS of the electrode current and
-    the settled mean of I(OUT), both over whole periods.
+    Cases in untrimmed run last, at the reset code 16. One ngspice
+    session does everything, so a mismatch sample keeps its draw throughout.
+    Returns the code, limit, and for each case the true RMS of the electrode current
+    and the settled mean of I(OUT), both over whole periods.
     """
     vdd = float(environment()["SIGNOFF_VDD"])
     control = []
-    if hold_code is None:
-        control.append(CALIBRATE.format(end=CAL_END, at=CAL_END - 5e-6, vdd=vdd))
-    else:
-        control.append(f"alterparam hold=1\nalterparam fixcode={hold_code}\necho \"code = {hold_code}\"")
     plans = []
-    for index, (amplitude, frequency) in enumerate(cases):
+
+    def add_case(amplitude, frequency, before):
         plan = case_plan(amplitude, frequency)
-        plan.update(amplitude=amplitude, frequency=frequency, file=f"{name}_case{index}.txt")
+        plan.update(amplitude=amplitude, frequency=frequency, untrimmed=before,
+                    file=f"{name}_case{len(plans)}.txt")
         plans.append(plan)
         control.append(CASE.format(apk=amplitude, frq=frequency, step=plan["step"], stop=plan["stop"], file=plan["file"]))
+
+    # Icarus can't be restarted within one ngspice session, so calibration runs
+    # first and every later case holds its code while the logic sits in reset.
+    control.append(CALIBRATE.format(end=CAL_END, at=CAL_END - 5e-6, vdd=vdd))
+    for amplitude, frequency in cases:
+        add_case(amplitude, frequency, False)
+    if untrimmed:
+        control.append("alterparam fixcode=16")
+        for amplitude, frequency in untrimmed:
+            add_case(amplitude, frequency, True)
     output = run(name, deck(f"{name}: kosa_core with kosa_cal", BENCH, "\n".join(control)))
 
-    result = {"code": int(round(printed(output, "code"))), "cases": []}
-    if hold_code is None:
-        result["limit"] = int(round(printed(output, "limit")))
-        if printed(output, "done") < 0.5:
-            raise SimulationError("calibration did not finish")
+    result = {"code": int(round(printed(output, "code"))), "limit": int(round(printed(output, "limit"))),
+              "cases": [], "untrimmed": []}
+    if printed(output, "done") < 0.5:
+        raise SimulationError("calibration did not finish")
     folder = Path(environment()["SIGNOFF_DIR"])
     for plan in plans:
         table = waves.read_table(folder / plan["file"], ["iel", "iout"])
@@ -223,13 +255,14 @@ def converter_run(name, cases, hold_code=None):
         means = [waves.mean(t, table["iout"], stop - (k + 1) * window, stop - k * window) for k in (2, 1, 0)]
         true = waves.rms(t, table["iel"], stop - window, stop)
         measured = waves.settled(means)
-        result["cases"].append({"amplitude": plan["amplitude"], "frequency": plan["frequency"],
-                                "true": true, "measured": measured,
-                                "error": 100.0 * (measured - true) / true})
+        entry = {"amplitude": plan["amplitude"], "frequency": plan["frequency"], "true": true,
+                 "measured": measured, "error": 100.0 * (measured - true) / true}
+        result["untrimmed" if plan["untrimmed"] else "cases"].append(entry)
     return result
 
 
 def report(result, stream=sys.stdout):
-    for case in result["cases"]:
-        print(f"# {case['amplitude'] * 1e9:.0f} nA peak, {case['frequency'] / 1e3:.0f} kHz: true "
+    for case in result["untrimmed"] + result["cases"]:
+        state = "code 16" if case in result["untrimmed"] else f"code {result['code']}"
+        print(f"# {state}, {case['amplitude'] * 1e9:.0f} nA peak, {case['frequency'] / 1e3:.0f} kHz: true "
               f"{case['true'] * 1e9:.3f} nA, out {case['measured'] * 1e9:.3f} nA, {case['error']:+.2f} %", file=stream)

@@ -48,15 +48,16 @@ save i(vx) i(vout) v(vdd) v(iin)
 op
 let supply = v(vdd)
 set vs = $&supply
-let leak = i(vx) + v(iin)/1e9
+let leak = 1e12*abs(i(vx) + v(iin)/1e9)
 echo "leak_x_pa = $&leak"
-let o = i(vout)
+let o = 1e9*i(vout)
 echo "out_normal_na = $&o"
 
 * normal, 50 nA from the electrode
 alter iel dc = 50n
 op
-echo "x_normal_na = $&i(vx)"
+let xn = 1e9*i(vx)
+echo "x_normal_na = $&xn"
 alter iel dc = 0
 
 * calibration, direct
@@ -64,15 +65,18 @@ alter vcal dc = $vs
 op
 let direct = i(vx)
 set idirect = $&direct
-echo "x_direct_na = $&direct"
+let x_direct_na_value = 1e9*direct
+echo "x_direct_na = $&x_direct_na_value"
 let o = i(vout)
-echo "out_cal_na = $&o"
+let out_cal_na_value = 1e9*o
+echo "out_cal_na = $&out_cal_na_value"
 
 * calibration, through the mirror
 alter vchop dc = $vs
 op
 let mirror = i(vx)
-echo "x_mirror_na = $&mirror"
+let x_mirror_na_value = 1e9*mirror
+echo "x_mirror_na = $&x_mirror_na_value"
 let ratio = -mirror/$idirect
 echo "chop_ratio = $&ratio"
 

@@ -94,10 +94,12 @@ foreach l4 0 $vs
             end
           end
           if $count = 0
-            echo "out_code0_na = $&current"
+            let out_code0_na_value = 1e9*current
+            echo "out_code0_na = $&out_code0_na_value"
           end
           if $count = 31
-            echo "out_code31_na = $&current"
+            let out_code31_na_value = 1e9*current
+            echo "out_code31_na = $&out_code31_na_value"
           end
           set previous = $&current
           let next = $count + 1
@@ -109,7 +111,8 @@ foreach l4 0 $vs
 end
 let smin = 100*$stepmin/$out16
 let smax = 100*$stepmax/$out16
-echo "out_code16_na = $out16"
+let out_code16_na_value = 1e9*$out16
+echo "out_code16_na = $&out_code16_na_value"
 echo "step_pct_min = $&smin"
 echo "step_pct_max = $&smax"
 
@@ -124,19 +127,24 @@ alter vt4 dc = $vs
 alter vcal dc = $vs
 dc iload 97n 104n 0.01n
 let comp_active = -i(vddc)
-meas dc cal_idd_comp_na max comp_active
+meas dc cal_idd_comp max comp_active
+let cal_idd_comp_na = 1e9*cal_idd_comp
+echo "cal_idd_comp_na = $&cal_idd_comp_na"
 let half = $vs/2
 set vhalf = $&half
-meas dc trip_na when v(comp)=$vhalf cross=1
+meas dc trip_current when v(comp)=$vhalf cross=1
+let trip_na = 1e9*trip_current
+echo "trip_na = $&trip_na"
 
 * output delivered at the trip level, normal mode
 * The error is taken against the 100 nA reference, so +0.5 is the intended
 * half step.
 alter vcal dc = 0
-alter iload dc = $&trip_na
+alter iload dc = $&trip_current
 op
 let outtrip = i(vout)
-echo "out_at_trip_na = $&outtrip"
+let out_at_trip_na_value = 1e9*outtrip
+echo "out_at_trip_na = $&out_at_trip_na_value"
 let err = 100*(outtrip/100n - 1)
 echo "trip_err_pct = $&err"
 
@@ -154,12 +162,15 @@ alter vt3 dc = $vs
 alter vt4 dc = $vs
 op
 let leak = i(vout)
-echo "leak_code0_pa = $leakcode0"
-echo "leak_code31_pa = $&leak"
+let leak_code0_pa_value = 1e12*$leakcode0
+echo "leak_code0_pa = $&leak_code0_pa_value"
+let leak_code31_pa_value = 1e12*leak
+echo "leak_code31_pa = $&leak_code31_pa_value"
 if leak < $leakcode0
   let leak = $leakcode0
 end
-echo "leak_out_pa = $&leak"
+let leak_out_pa_value = 1e12*leak
+echo "leak_out_pa = $&leak_out_pa_value"
 
 * idle supply with CAL = 0, from a transient
 alter rtie = 1e16
@@ -167,7 +178,11 @@ alter iload dc = 100n
 tran 10n 20u 0 100n
 let comp_supply = -i(vddc)
 let switch_supply = -i(vdds)
-meas tran idle_idd_na avg comp_supply from=10u to=20u
-meas tran switch_idd_na avg switch_supply from=10u to=20u
+meas tran idle_idd avg comp_supply from=10u to=20u
+let idle_idd_na = 1e9*idle_idd
+echo "idle_idd_na = $&idle_idd_na"
+meas tran switch_idd avg switch_supply from=10u to=20u
+let switch_idd_na = 1e9*switch_idd
+echo "switch_idd_na = $&switch_idd_na"
 .endc
 .end

@@ -3,18 +3,20 @@
 
 * The loop is Mc, Ma (branch A, both carry r) and Md, Mb (branch B).
 * Mc and Md share GN, Ma and Mb share GP, and bulks stay on the rails,
-* so Ic/Id = exp((VB - VA)/UT) and Ia/Ib = exp((VA - VB)/UT) with unit
-* exponents whatever the slope factors: r * r = Isq * Iout.
+* so r * r = Isq * Iout up to the pair exponents. The NMOS pair's exponent
+* is lower than the PMOS pair's and falls with inversion level in the same
+* way, so we run the PMOS pair at about three times the NMOS inversion level
+* (Ma and Mb near one square) to keep the two exponents equal over the range.
 
 * branch A, r in from the rectifier
 XMcc GN GN GC VSS sg13_lv_nmos w=6u l=1u
 XMc GC GN A VSS sg13_lv_nmos w=2u l=2u
-XMa VSS GP A VDD sg13_lv_pmos w=12u l=1u
+XMa VSS GP A VDD sg13_lv_pmos w=3u l=2u
 
 * branch B
 XMdc VCP GN DC VSS sg13_lv_nmos w=6u l=1u
 XMd DC GN B VSS sg13_lv_nmos w=2u l=2u
-XMb NFB GP B VDD sg13_lv_pmos w=12u l=1u
+XMb NFB GP B VDD sg13_lv_pmos w=3u l=2u
 
 * Iout copy for the divider input, same 100 fingers as the log device
 XMcp IFB VCP VDD VDD sg13_lv_pmos w=50u l=12u ng=100
