@@ -71,15 +71,25 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def deck(title, body, control, options="method=gear reltol=1e-4"):
+def deck(title, body, control, options="method=gear reltol=1e-4", logic=True):
     env = environment()
+    wrapper = inline(ROOT / "benches/include/kosa_cal_cosim.spice")
+    if not logic:
+        # Icarus can't restart within an ngspice session, and a dead d_cosim
+        # instance can hang later runs, so the held-code session drops it.
+        # Only XSPICE lines go, so the MOS devices and their mismatch draws stay.
+        lines = wrapper.splitlines()
+        kept = [line for line in lines if not line.lower().startswith("alogic ")]
+        if len(kept) != len(lines) - 1:
+            raise SimulationError("the d_cosim instance alogic was not found in the logic wrapper")
+        wrapper = "\n".join(kept)
     parts = [
         f"* {title}",
         Path(env["SIGNOFF_HEADER"]).read_text(),
         Path(env["SIGNOFF_NETLIST"]).read_text(),
         inline(ROOT / "cells/kosa_core.spice"),
         inline(ROOT / "benches/include/pins.spice"),
-        inline(ROOT / "benches/include/kosa_cal_cosim.spice"),
+        wrapper,
         body,
         f".option {options}",
         ".control",
@@ -168,9 +178,22 @@ Xlogic VDD 0 CLK RST_N COMP T0 T1 T2 T3 T4 CAL CHOP DONE LIMIT kosa_cal_logic ho
 Xdut VDD 0 IIN ICAL IREF OUT T0 T1 T2 T3 T4 CAL CHOP COMP kosa_core
 """
 
+FINGERPRINT = """
+op
+let fp_vbn = v(xdut.vbn)
+let fp_vbp = v(xdut.vbp)
+echo "fp_vbn = $&fp_vbn"
+echo "fp_vbp = $&fp_vbp"
+destroy all
+"""
+
 CALIBRATE = """
-save v(t0) v(t1) v(t2) v(t3) v(t4) v(done) v(limit)
+save v(t0) v(t1) v(t2) v(t3) v(t4) v(done) v(limit) v(xdut.vbn) v(xdut.vbp)
 tran 200n {end}
+let fp_vbn = v(xdut.vbn)[0]
+let fp_vbp = v(xdut.vbp)[0]
+echo "fp_vbn = $&fp_vbn"
+echo "fp_vbp = $&fp_vbp"
 let half = {vdd}/2
 meas tran b0 find v(t0) at={at}
 meas tran b1 find v(t1) at={at}
@@ -185,8 +208,6 @@ let done = dn gt half
 echo "code = $&code"
 echo "limit = $&limit"
 echo "done = $&done"
-alterparam hold=1
-alterparam fixcode=$&code
 destroy all
 """
 
@@ -217,12 +238,16 @@ def case_plan(amplitude, frequency):
 def converter_run(name, cases, untrimmed=()):
     """Calibrate with kosa_cal, then run each (amplitude, frequency) case at the code found.
 
-    Cases in untrimmed run last, at the reset code 16. One ngspice
-    session does everything, so a mismatch sample keeps its draw throughout.
+    Cases in untrimmed run last, at the reset code 16. Calibration and the cases are
+    two ngspice sessions on the same devices, checked to carry the same mismatch draw.
     Returns the code, limit, and for each case the true RMS of the electrode current
     and the settled mean of I(OUT), both over whole periods.
     """
     vdd = float(environment()["SIGNOFF_VDD"])
+    calibration = run(f"{name}_cal", deck(f"{name}: calibration by kosa_cal", BENCH,
+                                           CALIBRATE.format(end=CAL_END, at=CAL_END - 5e-6, vdd=vdd)))
+    code = int(round(printed(calibration, "code")))
+
     control = []
     plans = []
 
@@ -233,20 +258,24 @@ def converter_run(name, cases, untrimmed=()):
         plans.append(plan)
         control.append(CASE.format(apk=amplitude, frq=frequency, step=plan["step"], stop=plan["stop"], file=plan["file"]))
 
-    # Icarus can't be restarted within one ngspice session, so calibration runs
-    # first and every later case holds its code while the logic sits in reset.
-    control.append(CALIBRATE.format(end=CAL_END, at=CAL_END - 5e-6, vdd=vdd))
+    control.append(f"alterparam hold=1\nreset\n{FINGERPRINT}alterparam fixcode={code}")
     for amplitude, frequency in cases:
         add_case(amplitude, frequency, False)
     if untrimmed:
         control.append("alterparam fixcode=16")
         for amplitude, frequency in untrimmed:
             add_case(amplitude, frequency, True)
-    output = run(name, deck(f"{name}: kosa_core with kosa_cal", BENCH, "\n".join(control)))
+    output = run(name, deck(f"{name}: kosa_core at a held code", BENCH, "\n".join(control), logic=False))
 
-    result = {"code": int(round(printed(output, "code"))), "limit": int(round(printed(output, "limit"))),
-              "cases": [], "untrimmed": []}
-    if printed(output, "done") < 0.5:
+    # both sessions must see the same mismatch draw; a new draw moves the bias lines by
+    # a few hundred uV, solver tolerance by a few uV
+    for node in ("fp_vbn", "fp_vbp"):
+        first, second = printed(calibration, node), printed(output, node)
+        if abs(first - second) > 20e-6:
+            raise SimulationError(f"the two sessions drew different devices ({node} {first} and {second})")
+
+    result = {"code": code, "limit": int(round(printed(calibration, "limit"))), "cases": [], "untrimmed": []}
+    if printed(calibration, "done") < 0.5:
         raise SimulationError("calibration did not finish")
     folder = Path(environment()["SIGNOFF_DIR"])
     for plan in plans:

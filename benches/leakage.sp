@@ -13,12 +13,12 @@ Rel IIN 0 1G
 Cel IIN 0 1p
 
 * blocks of the output path, with VCP driven from the bench
-Xbias VDD 0 IREF VBN VCN VBP kosa_bias
+Xbias VDD 0 IREF VBN VBP kosa_bias
 Xswitch VDD 0 IIN ICAL X TO OUT CN CAL CHOP kosa_cal_switch
 Vx X 0 0.35
 Xlpf VDD 0 VCP VBN kosa_lpf
 Xtrim VDD 0 VCP TO T0 T1 T2 T3 T4 kosa_trim
-Xcomp VDD 0 CN COMP CAL VBN VCN VBP kosa_comp
+Xcomp VDD 0 CN COMP CAL VBN IREF VBP kosa_comp
 
 * VCP at VDD, or at the level of 100 nA taken from a replica of the log device
 .param atrest=1

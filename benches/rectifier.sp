@@ -8,7 +8,7 @@ Vddr vddr 0 {vdd}
 Iref 0 iref 100n
 Rref iref 0 10G
 Cref iref 0 0.5p
-Xbias vdd 0 iref vbn vcn vbp kosa_bias
+Xbias vdd 0 iref vbn vbp kosa_bias
 
 * electrode source and input switch
 Isig 0 sig SIN(0 20n 100k)
@@ -18,7 +18,7 @@ Csrc src 0 1p
 Rsw src x 10k
 Csw x 0 5f
 
-Xrect vddr 0 x rout vbn vcn vbp kosa_rect
+Xrect vddr 0 x rout vbn iref vbp kosa_rect
 
 * next stage, a diode on a 0.5 V node
 Vr rout rl 0

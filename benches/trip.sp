@@ -10,7 +10,7 @@ Vdds vdds 0 {vdd}
 Iref 0 iref 100n
 Rref iref 0 10G
 Cref iref 0 0.5p
-Xbias vdd 0 iref vbn vcn vbp kosa_bias
+Xbias vdd 0 iref vbn vbp kosa_bias
 
 * log device and filter capacitor, Iout pulled from VCP
 * Rtie ties VCP to VDD for the leakage check.
@@ -56,7 +56,7 @@ Cout out 0 1p
 
 Xtrim vdd 0 vcp to t0 t1 t2 t3 t4 kosa_trim
 Xsw vdds 0 iin ical x to out cn cal chop kosa_cal_switch
-Xcomp vddc 0 cn comp cal vbn vcn vbp kosa_comp
+Xcomp vddc 0 cn comp cal vbn iref vbp kosa_comp
 
 .control
 save i(vout) i(vddc) i(vdds) v(vdd) v(comp)

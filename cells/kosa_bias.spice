@@ -1,9 +1,9 @@
 * kosa_bias: cascoded reference stack and bias lines
-.subckt kosa_bias VDD VSS IREF VBN VCN VBP
+.subckt kosa_bias VDD VSS IREF VBN VBP
 
 * reference stack
 * NMOS DIBL in weak inversion is about 8 mV/V, so every precision copy of VBN
-* is a pair with a VCN cascode, which puts its drain at exactly VBN
+* is a pair with a cascode on IREF, the top of the stack, which puts its drain at VBN
 XM0 VBN VBN VSS VSS sg13_lv_nmos w=6u l=48u
 XM1 IREF IREF VBN VSS sg13_lv_nmos w=4u l=4u
 Cw0 IREF VSS 8f
@@ -15,5 +15,4 @@ XM3 VBP IREF N2 VSS sg13_lv_nmos w=4u l=4u
 XM4 VBP VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=2
 Cw2 VBP VSS 5f
 
-R0 IREF VCN 1
 .ends kosa_bias

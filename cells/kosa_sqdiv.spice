@@ -2,7 +2,7 @@
 .subckt kosa_sqdiv VDD VSS GN VCP VBN VBP
 
 * The loop is Mc, Ma (branch A, both carry r) and Md, Mb (branch B).
-* Mc and Md share GN, Ma and Mb share GP, and bulks stay on the rails,
+* Mc and Md share GN, Ma and Mb have their gates on VSS, and bulks stay on the rails,
 * so r * r = Isq * Iout up to the pair exponents. The NMOS pair's exponent
 * is lower than the PMOS pair's and falls with inversion level in the same
 * way, so we run the PMOS pair at about three times the NMOS inversion level
@@ -11,12 +11,12 @@
 * branch A, r in from the rectifier
 XMcc GN GN GC VSS sg13_lv_nmos w=6u l=1u
 XMc GC GN A VSS sg13_lv_nmos w=2u l=2u
-XMa VSS GP A VDD sg13_lv_pmos w=3u l=2u
+XMa VSS VSS A VDD sg13_lv_pmos w=3u l=2u
 
 * branch B
 XMdc VCP GN DC VSS sg13_lv_nmos w=6u l=1u
 XMd DC GN B VSS sg13_lv_nmos w=2u l=2u
-XMb NFB GP B VDD sg13_lv_pmos w=3u l=2u
+XMb NFB VSS B VDD sg13_lv_pmos w=3u l=2u
 
 * Iout copy for the divider input, same 100 fingers as the log device
 XMcp IFB VCP VDD VDD sg13_lv_pmos w=50u l=12u ng=100
@@ -29,12 +29,9 @@ XMi0a B VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=2
 XMi0b B VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=2
 XMi0c B VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=2
 
-* GP bias
-R1 GP VSS 1
 
 Cw1 GN VSS 5f
 Cw2 A VSS 3f
 Cw3 B VSS 3f
 Cw4 NFB VSS 3f
-Cw5 GP VSS 5f
 .ends kosa_sqdiv

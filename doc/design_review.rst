@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and a second review added three
+cases later. Each finding is listed with the fix taken, the bench that covers it
+and its result today. Results are from ``signoff run signoff/kosa_rms.toml`` on
+the schematics (no block is drawn yet), at the corners typ, slow_cold and
+fast_hot, unless a single corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 16 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result today
+   * - R1
+     - 50 nA peak at 1 MHz: the class-AB input node loses a quarter of the current into the 1 pF source, and a faster amplifier breaks the margin at +-200 nA.
+     - high
+     - Class-A regulated common-gate input at 300 nA (input impedance 1/(gm (1 + A))), class-AB split on a small internal node Z with its own amplifier.
+     - rectifier.ms_ratio_50n_1m, stability.pm_deg, accuracy.err_1m_pct
+     - @R1@
+   * - R2
+     - 20 nA peak at 100 kHz: halves matched by area are too slow, halves sized for speed mismatch by 5 to 8 percent.
+     - high
+     - Chopped calibration through a large DC-only inverting mirror in kosa_cal_switch; signal mirrors sized for speed.
+     - mismatch (10 seeds), accuracy at 20 nA, rectifier.half_mismatch_pct, switch.chop_ratio
+     - @R2@
+   * - R3
+     - slow_cold at +200 nA: body effect and the amplifier's swing leave no headroom.
+     - high
+     - Headroom judged in the circuit. The squarer keeps Mc and Md at equal VDS by common-gate cascodes, so they may sit below 4 UT.
+     - headroom.vds_margin_mv, headroom.amp_rail_mv, headroom.loop_law_pct
+     - @R3@
+   * - R4
+     - The search truncates, so quantisation costs a whole step.
+     - medium
+     - Comparator reference half a step high (100.5 nA).
+     - trip.trip_err_pct (ideal +0.5)
+     - @R4@
+   * - R5
+     - Untrimmed gain 0.86 saturates the code silently.
+     - medium
+     - Nominal untrimmed gain aimed at 1.00 to 1.04, LIMIT raised when a search saturates.
+     - mismatch.err_untrimmed_pct and code; logic bench (gains 0.86 and 1.20) not built yet
+     - @R5@
+   * - R6
+     - fast_hot, 20 nA peak: off devices on OUT and VCP leak 0.2 to 0.5 nA.
+     - medium
+     - Reverse VGS on off switches (CN clamped to VDD, PMOS injector switches with gates at VDD), gated injector sink.
+     - leakage.leak_out_code0_pa, leak_out_code31_pa, vcp_leak_pa, switch.leak_x_pa
+     - @R6@
+   * - R7
+     - fast_hot: the reference copy compares at the inverter trip point, not at the OUT voltage.
+     - medium
+     - Cascoded reference copy, long-L trim units, first inverter tripping near 0.6 V.
+     - trip.trip_err_pct, startup.final_err_pct
+     - @R7@
+   * - R8
+     - Breaking the loop at a high-impedance node reads the margin optimistic.
+     - medium
+     - Tian's two-injection method with the loop closed, across a link between the amplifier output and the common-gate gate.
+     - stability.pm_deg; the cross-check against a closed-loop 2 nA step is not built yet
+     - @R8@
+   * - C1
+     - Chopped calibration trims one half, because the loop settles within each 62.5 us chop phase and every COMP sample falls in the same phase.
+     - high
+     - kosa_cal runs two interleaved searches, six periods of each polarity per bit with its own trial code and COMP sample, and loads the rounded mean.
+     - mismatch (10 seeds), accuracy
+     - @C1@
+   * - C2
+     - The class-AB input alone loses about half the signal at 1 MHz, and more gain breaks the power row.
+     - high
+     - Class-A regulated common-gate input as the baseline (as R1).
+     - rectifier.ms_ratio_50n_1m, accuracy.err_1m_pct, power.power_uw
+     - @C2@
+   * - C3
+     - The error rows could pass on schematics although they are stated on the extracted core.
+     - medium
+     - The accuracy run reports how many of the drawn blocks (kosa_sqdiv, kosa_lpf, kosa_trim) it simulated as extracted netlists, and the row accuracy_extracted needs all three.
+     - accuracy.drawn_extracted
+     - @C3@
+
+Findings of our own
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 24 30
+
+   * - Id
+     - Finding
+     - Test or run
+     - Result today
+   * - N1
+     - NMOS weak-inversion DIBL of 26 to 60 percent per volt makes every plain NMOS mirror inaccurate.
+     - bias copies, loop DC gain (headroom.loop_law_pct)
+     - Precision copies are cascoded pairs. Loop law @LAW@.
+   * - N2
+     - The squarer read 1.5 to 2 percent low for a sine against DC of the same RMS, because the NMOS pair's exponent falls faster with inversion level than the PMOS pair's.
+     - accuracy at 50 to 200 nA
+     - Fixed by running the PMOS pair near one square. Sine errors at typical are now within 1 percent from 50 to 200 nA.
+   * - N3
+     - Under mismatch the class-A bias subtraction at Z leaves an offset of several nA, so the two chopped searches differ and one can saturate (LIMIT in one of two samples tried), which biases the mean code.
+     - mismatch (code and limit per sample)
+     - Open, the error row still holds. The mirror's bottom devices need more area or a trimmed offset.
