@@ -1,0 +1,89 @@
+# kosa-rms
+
+kosa-rms is a self-calibrating, current-mode true-RMS-to-DC converter for a
+wearable bioimpedance chip. It turns an electrode current of 20 to 200 nA peak,
+at 50 kHz to 1 MHz, into a DC output current equal to its RMS value. It is
+transistor-level IP on IHP SG13G2 (sg13_lv MOS, cap_cmim), running from 1.2 V
+(1.08 to 1.32 V) over 0 to 70 C.
+
+The core is an up-down MOS translinear loop in weak inversion that computes
+Iout = <r^2 / Iout> implicitly, followed by a log-domain filter whose time
+constant follows the output. A 5-bit output trim is set once after reset by a
+SystemVerilog successive-approximation search against a 100 nA reference, with
+the calibration current chopped so that both rectifier halves are trimmed.
+
+```
+              +------------- kosa_cal_switch --------------+
+ IIN  o-------+-- S_in -------+                            |
+ ICAL o-------+-- direct or --+--> X: kosa_rect --r--> GN: kosa_sqdiv --Isq--> VCP: kosa_lpf + kosa_lpf_cap
+              |   inverted    |   (class-A input,         (Isq = r^2/Iout)  ^        (log device, start-up)
+              |   (chopped)   |    class-AB split)                          |  Iout copy    |
+ IREF o--> kosa_bias (VBN, VBP, cascode line)                               +---------------+
+                                                                                            |
+                                              kosa_trim (84 + 1..16 units on VCP) --TO--+--> S_out --> OUT
+                                                                                        +--> S_cmp --> CN: kosa_comp --> COMP
+ CLK, RST_N o--> kosa_cal (SystemVerilog SAR) --> TRIM[4:0], CAL, CHOP, DONE, LIMIT
+```
+
+## Results
+
+All figures below come from `signoff run signoff/kosa_rms.toml` on the
+schematics with estimated wire loads (no block is drawn yet), and none is
+from the model, which is not built yet. Corners: typ (tt, 1.2 V, 27 C),
+slow_cold (ss, 1.08 V, 0 C), fast_hot (ff, 1.32 V, 70 C). The worst corner is
+given where the row holds at every corner.
+
+@RESULTS@
+
+The open rows and parts, with their best figures, are in `signoff/pending`,
+which CI prints.
+
+## Using it
+
+Two commands do all of the set-up and work on a fresh machine:
+
+```
+make converter   # calibration, then a 100 nA peak 100 kHz sine at typical: code, true RMS, output, error
+make test        # measurement tests, then signoff run on every configuration in signoff/
+```
+
+`.ci/run` installs what the project uses and calls `make test`.
+
+The project needs the machine's sign-off command, `signoff` (see `signoff help`),
+together with ngspice 45 with d_cosim, Icarus Verilog and the IHP SG13G2 kit under
+`PDK_ROOT`. `signoff` is the project's sign-off: only a `SIGNOFF PASS` verdict is
+signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`. While designing, one bench at one corner is run with
+`make sim BENCH=ripple CORNER=slow_cold`.
+
+## Ports of kosa_core
+
+| Port | Direction | Level | Meaning |
+|---|---|---|---|
+| VDD, VSS | supply | 1.2 V, 0 V | one supply for analog and logic |
+| IIN | in, current | about 0.35 V | electrode current, either sign |
+| ICAL | in, current | 0.35 to 0.6 V | 100 nA DC calibration current into the pin |
+| IREF | in, current | about 0.4 V | 100 nA bias and comparator reference into the pin |
+| OUT | out, current | 0.1 V to VDD - 0.35 V | RMS output, sourced |
+| T0 to T4, CAL, CHOP | in, logic | CMOS | from kosa_cal through kit buffers |
+| COMP | out, logic | CMOS | 1 when the trimmed output exceeds the reference |
+
+kosa_cal holds TRIM = 16 during reset. After reset it waits 24 clock periods
+(32 kHz) for the loop to start, then tests bits 4 to 0 with 12 periods each. In
+every bit the first 6 periods chop one way and try the positive search's code,
+the last 6 chop the other way and try the negative search's code, and COMP is
+sampled through two flops at the end of each half. At period 84 (2.625 ms) CAL
+falls, TRIM takes the rounded mean of the two codes, DONE rises, and LIMIT rises
+if either search saturated.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit a block, and kosa_core, which the benches include |
+| rtl/ | kosa_cal.sv |
+| benches/ | ngspice decks and the command benches (accuracy, mismatch), with their includes |
+| measure/ | waveform measurements used by the command benches (true RMS, mean, ripple, phase margin) |
+| tests/ | tests of the measurement code |
+| signoff/ | the locked limits, the project configuration and the pending list |
+| doc/ | design review table and design notes |
