@@ -86,3 +86,26 @@ zero. With a 5 ns d_cosim delay ngspice cut steps back behind Icarus's time
 (time reversal in the shim), so the delay is 50 ns. ngspice lowercases the
 paths in sim_args, so the command benches link the compiled design into the run
 folder under a lowercase name.
+
+Squarer read low for a sine
+---------------------------
+
+At 100 and 200 nA peak the converter read 1.5 to 2 percent low for a sine
+against DC of the same RMS, at 10 kHz as much as at 100 kHz, so the error was
+static. In the PSP model the current ratio of a common-gate pair for a source
+step falls below exp(dV/UT) as the inversion level rises, and an NMOS at a
+given level behaves like a PMOS at about three times that level. Ma and Mb were
+cut to about one square (w = 3 um, l = 2 um), so that both pairs lose exponent
+alike over the range. The sine errors at typical are now within 1 percent from
+50 to 200 nA.
+
+Calibration runs hung after a reset
+-----------------------------------
+
+Icarus can't be restarted inside one ngspice session. After ``reset`` the
+d_cosim instance reported that the simulation had already run, and at fast_hot
+and in two mismatch samples the next transient hung. The command benches now
+run calibration in one session and the sines at the code found in a second
+session, whose deck drops only the d_cosim line. Both sessions print the bias
+lines at their first operating point and the bench fails unless they agree
+within 20 uV, which shows that both carried the same mismatch draw.
