@@ -109,3 +109,16 @@ run calibration in one session and the sines at the code found in a second
 session, whose deck drops only the d_cosim line. Both sessions print the bias
 lines at their first operating point and the bench fails unless they agree
 within 20 uV, which shows that both carried the same mismatch draw.
+
+Rectifier bias path without a signal mirror (tried, not taken)
+---------------------------------------------------------------
+
+To cut the offset at Z under mismatch (6 nA sigma from the small self-cascode
+bottoms of the Z mirror), the Z-side sink was given its own DC-only PMOS diode
+feeding a large matched source into D, so that no signal passes through a PMOS
+mirror. The offset fell to 1.6 nA sigma over ten seeds, but the converter got
+worse: the 20 nA error at typical rose from 2.2 to 2.9 percent, the 1 MHz error
+from 10.8 to 13.0 percent, one mismatch seed ended at 6.7 percent with its code
+at 31, and another stopped with a time step too small on ICAL. The untrimmed
+spread also grew, which shows that the offset is not what drives it. The cell
+stays as it was, and the offset is listed as open.
