@@ -267,11 +267,12 @@ def converter_run(name, cases, untrimmed=()):
             add_case(amplitude, frequency, True)
     output = run(name, deck(f"{name}: kosa_core at a held code", BENCH, "\n".join(control), logic=False))
 
-    # both sessions must see the same mismatch draw; a new draw moves the bias lines by
-    # a few hundred uV, solver tolerance by a few uV
+    # both sessions must see the same mismatch draw. A new draw moves the bias lines by
+    # a few hundred uV, while the two operating points differ by up to about 20 uV
+    # (reltol of 1e-4 on 0.2 V).
     for node in ("fp_vbn", "fp_vbp"):
         first, second = printed(calibration, node), printed(output, node)
-        if abs(first - second) > 20e-6:
+        if abs(first - second) > 100e-6:
             raise SimulationError(f"the two sessions drew different devices ({node} {first} and {second})")
 
     result = {"code": code, "limit": int(round(printed(calibration, "limit"))), "cases": [], "untrimmed": []}

@@ -24,8 +24,8 @@ XMb NFB VSS B VDD sg13_lv_pmos w=3u l=2u   $ same as Ma
 
 * Iout copy for the divider input, same 100 fingers as the log device
 XMcp IFB VCP VDD VDD sg13_lv_pmos w=50u l=12u ng=100   $ PMOS copy, accurate without a cascode
-XMnd IFB IFB VSS VSS sg13_lv_nmos w=0.5u l=8u          $ narrow and long, keeps VGS above 4 UT at 20 nA and fast_hot
-XMns NFB IFB VSS VSS sg13_lv_nmos w=0.5u l=8u          $ same as XMnd
+XMnd IFB IFB VSS VSS sg13_lv_nmos w=2u l=32u          $ W/L 1/16 keeps VGS above 4 UT at 20 nA and fast_hot; 64 um2 for matching, Iout goes as its square root
+XMns NFB IFB VSS VSS sg13_lv_nmos w=2u l=32u          $ same as XMnd
 
 * node B regulation, Mf sinks I0 + Isq - Iout
 XMf B NFB VSS VSS sg13_lv_nmos w=1u l=1u               $ sets NFB about one VGS up, leaving Mb its VSD

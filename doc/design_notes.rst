@@ -108,7 +108,9 @@ and in two mismatch samples the next transient hung. The command benches now
 run calibration in one session and the sines at the code found in a second
 session, whose deck drops only the d_cosim line. Both sessions print the bias
 lines at their first operating point and the bench fails unless they agree
-within 20 uV, which shows that both carried the same mismatch draw.
+within 100 uV. A new draw moves them by a few hundred uV, and solver tolerance
+by about 20 uV, so a session that drew different devices is very likely to
+fail the check.
 
 Rectifier bias path without a signal mirror (tried, not taken)
 ---------------------------------------------------------------
@@ -122,3 +124,13 @@ from 10.8 to 13.0 percent, one mismatch seed ended at 6.7 percent with its code
 at 31, and another stopped with a time step too small on ICAL. The untrimmed
 spread also grew, which shows that the offset is not what drives it. The cell
 stays as it was, and the offset is listed as open.
+
+Untrimmed gain spread over the trim range
+-----------------------------------------
+
+The first mismatch run gave untrimmed errors up to 16.5 percent, at the edge of
+the trim range. The NMOS mirror that returns Iout to node B (XMnd, XMns) had
+4 um2 per device, about 8.6 percent sigma on Ib and 4.3 percent on Iout. At the
+same W/L (1/16) it now has 64 um2 per device (w = 2 um, l = 32 um), and the
+worst untrimmed error over the ten seeds fell to 13.5 percent, with the worst
+error after trim at 4.4 percent.
