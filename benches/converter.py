@@ -178,23 +178,18 @@ Xlogic VDD 0 CLK RST_N COMP T0 T1 T2 T3 T4 CAL CHOP DONE LIMIT kosa_cal_logic ho
 Xdut VDD 0 IIN ICAL IREF OUT T0 T1 T2 T3 T4 CAL CHOP COMP kosa_core
 """
 
-FINGERPRINT = """
-op
-let fp_vbn = v(xdut.vbn)
-let fp_vbp = v(xdut.vbp)
+FINGERPRINT = """meas tran fp_vbn_at find v(xdut.vbn) at=9u
+meas tran fp_vbp_at find v(xdut.vbp) at=9u
+let fp_vbn = fp_vbn_at
+let fp_vbp = fp_vbp_at
 echo "fp_vbn = $&fp_vbn"
 echo "fp_vbp = $&fp_vbp"
-destroy all
 """
 
 CALIBRATE = """
 save v(t0) v(t1) v(t2) v(t3) v(t4) v(done) v(limit) v(xdut.vbn) v(xdut.vbp)
 tran 200n {end}
-let fp_vbn = v(xdut.vbn)[0]
-let fp_vbp = v(xdut.vbp)[0]
-echo "fp_vbn = $&fp_vbn"
-echo "fp_vbp = $&fp_vbp"
-let half = {vdd}/2
+{fingerprint}let half = {vdd}/2
 meas tran b0 find v(t0) at={at}
 meas tran b1 find v(t1) at={at}
 meas tran b2 find v(t2) at={at}
@@ -245,7 +240,8 @@ def converter_run(name, cases, untrimmed=()):
     """
     vdd = float(environment()["SIGNOFF_VDD"])
     calibration = run(f"{name}_cal", deck(f"{name}: calibration by kosa_cal", BENCH,
-                                           CALIBRATE.format(end=CAL_END, at=CAL_END - 5e-6, vdd=vdd)))
+                                           CALIBRATE.format(end=CAL_END, at=CAL_END - 5e-6, vdd=vdd,
+                                                            fingerprint=FINGERPRINT)))
     code = int(round(printed(calibration, "code")))
 
     control = []
@@ -256,9 +252,13 @@ def converter_run(name, cases, untrimmed=()):
         plan.update(amplitude=amplitude, frequency=frequency, untrimmed=before,
                     file=f"{name}_case{len(plans)}.txt")
         plans.append(plan)
-        control.append(CASE.format(apk=amplitude, frq=frequency, step=plan["step"], stop=plan["stop"], file=plan["file"]))
+        text = CASE.format(apk=amplitude, frq=frequency, step=plan["step"], stop=plan["stop"], file=plan["file"])
+        if not plans[:-1]:
+            text = text.replace("save i(vels) i(vload)", "save i(vels) i(vload) v(xdut.vbn) v(xdut.vbp)")
+            text = text.replace("wrdata", FINGERPRINT + "wrdata")
+        control.append(text)
 
-    control.append(f"alterparam hold=1\nreset\n{FINGERPRINT}alterparam fixcode={code}")
+    control.append(f"alterparam hold=1\nalterparam fixcode={code}")
     for amplitude, frequency in cases:
         add_case(amplitude, frequency, False)
     if untrimmed:
@@ -267,8 +267,10 @@ def converter_run(name, cases, untrimmed=()):
             add_case(amplitude, frequency, True)
     output = run(name, deck(f"{name}: kosa_core at a held code", BENCH, "\n".join(control), logic=False))
 
-    # both sessions must see the same mismatch draw. A new draw moves the bias lines by
-    # a few hundred uV, while the two operating points differ by up to about 20 uV
+    # both sessions must see the same mismatch draw. The bias lines are read 9 us into
+    # the calibration and into the first held case, where both have settled from an
+    # operating point that may have needed ngspice's transient fallback. A new draw moves them by
+    # a few hundred uV, while solver tolerance moves them by up to about 20 uV
     # (reltol of 1e-4 on 0.2 V).
     for node in ("fp_vbn", "fp_vbp"):
         first, second = printed(calibration, node), printed(output, node)

@@ -9,19 +9,14 @@ XMlog VCP VCP VDD VDD sg13_lv_pmos w=50u l=12u ng=100   $ unit of the trim mirro
 XMsp SN VCP VDD VDD sg13_lv_pmos w=50u l=12u ng=100    $ full copy, so the threshold is set by the sink alone
 XMsn SN VBN VSS VSS sg13_lv_nmos w=0.3u l=48u          $ 1/20 of a reference unit, a third of the smallest output
 
-* starved inverter, SN moves slowly
-XMip SNB SN VDD VDD sg13_lv_pmos w=0.3u l=8u           $ long L limits the crossbar current while SN passes
-XMin SNB SN VSS VSS sg13_lv_nmos w=0.3u l=8u
-
 * injector, about 200 nA out of VCP through two PMOS switches
 * Their gates sit at VDD when idle, above VCP, so both see reverse VSG. NMOS
-* switches at VGS = 0 leaked 0.1 to 0.7 nA at fast_hot.
+* switches at VGS = 0 leaked 0.1 to 0.7 nA at fast_hot. The sink stays biased:
+* switching its gate from VBN loaded the reference line while SN sat mid-rail.
 XMj1 J1 SN VCP VDD sg13_lv_pmos w=0.5u l=1u            $ short L, fully on at VSG near VDD, reverse VSG when idle
 XMj2 J2 SN J1 VDD sg13_lv_pmos w=0.5u l=1u
-XMj3 J2 SG VSS VSS sg13_lv_nmos w=12u l=48u            $ two reference units each, about 200 nA in all
-XMj4 J2 SG VSS VSS sg13_lv_nmos w=12u l=48u
-XMg1 SG SNB VBN VSS sg13_lv_nmos w=0.5u l=0.5u         $ minimum gate switches on the sink's gate, carry no DC
-XMg2 SG SN VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+XMj3 J2 VBN VSS VSS sg13_lv_nmos w=12u l=48u            $ two reference units each, about 200 nA in all
+XMj4 J2 VBN VSS VSS sg13_lv_nmos w=12u l=48u
 
 Cw1 VCP VSS 20f
 Cw2 SN VSS 3f

@@ -134,3 +134,13 @@ the trim range. The NMOS mirror that returns Iout to node B (XMnd, XMns) had
 same W/L (1/16) it now has 64 um2 per device (w = 2 um, l = 32 um), and the
 worst untrimmed error over the ten seeds fell to 13.5 percent, with the worst
 error after trim at 4.4 percent.
+
+Start-up circuit loaded the reference line
+------------------------------------------
+
+With no input the loop idles at the start-up threshold, where SN sits
+mid-rail. The injector sink's gate was switched between VBN and VSS by two small
+NMOS devices, and with SN mid-rail both conducted and pulled VBN down (0.19 V
+instead of 0.24 V at slow_cold). It showed up as two command-bench sessions that
+disagreed on VBN. The sink now sits on VBN permanently, and the PMOS switches
+alone stop the injection, still with reverse VSG when idle.
