@@ -35,15 +35,16 @@ given where the row holds at every corner.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| error_100k_typ: error after trim, 100 kHz, 20 to 200 nA peak | at most 4 % | 2.21 % | typ | met on the schematic |
-| error_100k: the same at every corner | at most 6 % | 3.03 % | worst at fast_hot (1.01 to 3.03 %) | met on the schematic; not yet extracted |
-| error_1m: error after trim, 1 MHz, 50 nA peak | at most 15 % | 12.4 % | worst at fast_hot (10.8 to 12.4 %) | met on the schematic; not yet extracted |
-| error_2m_stretch: 2 MHz, 100 nA peak (stretch) | at most 15 % | 22.4 % | worst at slow_cold (15.6 to 22.4 %) | missed, gates nothing |
-| ripple_50k: 50 kHz, 200 nA peak | at most 10 % | 6.07 % | worst at typ | met |
-| startup_leave: reset to 10 nA from a zero filter | at most 3000 us | 15.3 us | worst at slow_cold | met |
-| startup_final: 100 nA DC, 2.95 to 3 ms | at most 3 % | 2.86 % | worst at fast_hot | met |
-| error_mismatch: 100 nA peak, 10 fixed seeds | at most 6 % | 5.69 % | typ, sample 10 | met |
-| error_untrimmed: the same before trim (stretch) | none | 0.02 to 16.5 % | typ, 10 samples | reported |
+| error_100k_typ: error after trim, 100 kHz, 20 to 200 nA peak | at most 4 % | 2.38 % | typ | met on the schematic |
+| error_100k: the same at every corner | at most 6 % | 2.65 % | worst at fast_hot (1.53 to 2.65 %) | met on the schematic, not yet extracted |
+| error_1m: error after trim, 1 MHz, 50 nA peak | at most 15 % | 12.2 % | worst at slow_cold (10.4 to 12.2 %) | met on the schematic, not yet extracted |
+| error_100k_stretch: 4 % at every corner (stretch) | at most 4 % | 2.65 % | worst at fast_hot | met, gates nothing |
+| error_2m_stretch: 2 MHz, 100 nA peak (stretch) | at most 15 % | 22.9 % | worst at slow_cold | missed, gates nothing |
+| ripple_50k: 50 kHz, 200 nA peak | at most 10 % | 6.11 % | worst at typ | met |
+| startup_leave: reset to 10 nA from a zero filter | at most 3000 us | 14.9 us | worst at slow_cold | met |
+| startup_final: 100 nA DC, 2.95 to 3 ms | at most 3 % | 1.12 % | worst at typ | met |
+| error_mismatch: 100 nA peak, 10 fixed seeds | at most 6 % | 4.61 % | typ, sample 10 | met |
+| error_untrimmed: the same before trim (stretch) | none | 0.36 to 14.4 % | typ, 10 seeds | reported |
 | power: 200 nA peak, comparator gated, logic idle | at most 8 uW | 3.75 uW | typ | met |
 | rect_phase_margin: Tian's method at 0 and +-200 nA | at least 45 deg | 73.2 deg | worst at fast_hot | met |
 | model_agreement, logic_bench, logic_reset, flow_violations, flow_slack | | not built | | pending |
@@ -53,8 +54,10 @@ given where the row holds at every corner.
 | trip_offset: trip over delivered output, less one | 0.2 to 0.8 % | 0.38 to 0.56 % | all corners | met |
 | trim steps, codes 0 to 31 | 0.8 to 1.2 % | 0.997 to 1.001 % | all corners | met |
 | chop_ratio | 0.995 to 1.005 | 0.9988 to 1.0025 | all corners | met |
-| headroom_vds, headroom_amp_rail, loop_law | see signoff/pending | -7 mV, 35 mV, 1.94 % | worst corners | pending |
-| leak_x; leak_out_code0, leak_out_code31, leak_vcp | at most 50 pA | 14 pA; 579, 780, 68 pA | fast_hot | met; pending |
+| headroom_vds, headroom_amp_rail, loop_law | 0 mV, 100 mV, 0.8 % | -13 mV, 36 mV, 1.95 % | worst corners | pending |
+| leak_x | at most 50 pA | 14 pA | fast_hot | met |
+| leak_out_code0, leak_out_code31, leak_vcp | at most 50 pA | 579, 780, 71 pA | fast_hot | pending |
+| accuracy_extracted: drawn blocks simulated as extracted | 3 | 0 | every corner | pending |
 
 The open rows and parts, with their best figures, are in `signoff/pending`,
 which CI prints.
