@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second review added three
-cases later. Each finding is listed with the fix taken, the bench that covers it
-and its result today. Results are from ``signoff run signoff/kosa_rms.toml`` on
+The table lists the faults found in the plan (R1 to R8) and three later cases
+(C1 to C3), each with the fix taken, the bench that covers it and its result
+today. Results are from ``signoff run signoff/kosa_rms.toml`` on
 the schematics (no block is drawn yet), at the corners typ, slow_cold and
 fast_hot, unless a single corner is named.
 
