@@ -10,15 +10,11 @@ CASES = [(20e-9, 100e3), (50e-9, 100e3), (100e-9, 100e3), (200e-9, 100e3), (50e-
 def main():
     try:
         result = converter_run("accuracy", CASES)
+        extracted = drawn_extracted()
     except (SimulationError, waves.MeasureError) as exc:
         print(f"accuracy failed: {exc}", file=sys.stderr)
         return 1
     report(result)
-    try:
-        extracted = drawn_extracted()
-    except SimulationError as exc:
-        print(f"accuracy failed: {exc}", file=sys.stderr)
-        return 1
     print(f"# extracted netlists of {', '.join(DRAWN)}: {extracted} of {len(DRAWN)}")
     errors = [case["error"] for case in result["cases"]]
     print(f"code = {result['code']}")

@@ -210,9 +210,9 @@ CASE = """
 alterparam apk={apk}
 alterparam frq={frq}
 reset
-save i(vels) i(vload)
+save i(vels) i(vload){probes}
 tran {step} {stop} 0 {step}
-wrdata {file} i(vels) i(vload)
+{fingerprint}wrdata {file} i(vels) i(vload)
 destroy all
 """
 
@@ -252,11 +252,10 @@ def converter_run(name, cases, untrimmed=()):
         plan.update(amplitude=amplitude, frequency=frequency, untrimmed=before,
                     file=f"{name}_case{len(plans)}.txt")
         plans.append(plan)
-        text = CASE.format(apk=amplitude, frq=frequency, step=plan["step"], stop=plan["stop"], file=plan["file"])
-        if not plans[:-1]:
-            text = text.replace("save i(vels) i(vload)", "save i(vels) i(vload) v(xdut.vbn) v(xdut.vbp)")
-            text = text.replace("wrdata", FINGERPRINT + "wrdata")
-        control.append(text)
+        first = len(plans) == 1
+        control.append(CASE.format(apk=amplitude, frq=frequency, step=plan["step"], stop=plan["stop"],
+                                   file=plan["file"], probes=" v(xdut.vbn) v(xdut.vbp)" if first else "",
+                                   fingerprint=FINGERPRINT if first else ""))
 
     control.append(f"alterparam hold=1\nalterparam fixcode={code}")
     for amplitude, frequency in cases:
@@ -294,7 +293,7 @@ def converter_run(name, cases, untrimmed=()):
 
 
 def report(result, stream=sys.stdout):
-    for case in result["untrimmed"] + result["cases"]:
-        state = "code 16" if case in result["untrimmed"] else f"code {result['code']}"
-        print(f"# {state}, {case['amplitude'] * 1e9:.0f} nA peak, {case['frequency'] / 1e3:.0f} kHz: true "
+    runs = [(16, case) for case in result["untrimmed"]] + [(result["code"], case) for case in result["cases"]]
+    for code, case in runs:
+        print(f"# code {code}, {case['amplitude'] * 1e9:.0f} nA peak, {case['frequency'] / 1e3:.0f} kHz: true "
               f"{case['true'] * 1e9:.3f} nA, out {case['measured'] * 1e9:.3f} nA, {case['error']:+.2f} %", file=stream)
