@@ -160,7 +160,7 @@ Cload OUT 0 1p
 Vload LOAD 0 0.6
 
 * electrode, at its RMS value for the operating point
-.param hold=0 fixcode=16 apk=0 frq=100k
+.param hold=0 fixcode=16 fixoffset=0 apk=0 frq=100k
 Bel 0 ELS I = time <= 0 ? apk/sqrt(2) : apk*sin(2*pi*frq*time)
 Vels ELS IIN 0
 Rel IIN 0 1G
@@ -174,8 +174,8 @@ Vrst RSTS 0 PWL(0 0 1u 0 1.005u {vdd} 5u {vdd} 5.005u {hold*vdd})
 Rrst RSTS RSTR 1k
 Xrst RST_N RSTR VDD 0 sg13g2_inv_1
 
-Xlogic VDD 0 CLK RST_N COMP T0 T1 T2 T3 T4 CAL CHOP DONE LIMIT kosa_cal_logic hold={hold} code={fixcode}
-Xdut VDD 0 IIN ICAL IREF OUT T0 T1 T2 T3 T4 CAL CHOP COMP kosa_core
+Xlogic VDD 0 CLK RST_N COMP T0 T1 T2 T3 T4 O0 O1 O2 O3 O4 CAL CHOP DONE LIMIT kosa_cal_logic hold={hold} code={fixcode} offset={fixoffset}
+Xdut VDD 0 IIN ICAL IREF OUT T0 T1 T2 T3 T4 O0 O1 O2 O3 O4 CAL CHOP COMP kosa_core
 """
 
 FINGERPRINT = """meas tran fp_vbn_at find v(xdut.vbn) at=9u
@@ -187,7 +187,7 @@ echo "fp_vbp = $&fp_vbp"
 """
 
 CALIBRATE = """
-save v(t0) v(t1) v(t2) v(t3) v(t4) v(done) v(limit) v(xdut.vbn) v(xdut.vbp)
+save v(t0) v(t1) v(t2) v(t3) v(t4) v(o0) v(o1) v(o2) v(o3) v(o4) v(done) v(limit) v(xdut.vbn) v(xdut.vbp)
 tran 200n {end}
 {fingerprint}let half = {vdd}/2
 meas tran b0 find v(t0) at={at}
@@ -195,12 +195,19 @@ meas tran b1 find v(t1) at={at}
 meas tran b2 find v(t2) at={at}
 meas tran b3 find v(t3) at={at}
 meas tran b4 find v(t4) at={at}
+meas tran p0 find v(o0) at={at}
+meas tran p1 find v(o1) at={at}
+meas tran p2 find v(o2) at={at}
+meas tran p3 find v(o3) at={at}
+meas tran p4 find v(o4) at={at}
 meas tran lim find v(limit) at={at}
 meas tran dn find v(done) at={at}
 let code = (b0 gt half) + 2*(b1 gt half) + 4*(b2 gt half) + 8*(b3 gt half) + 16*(b4 gt half)
+let offset = (p0 gt half) + 2*(p1 gt half) + 4*(p2 gt half) + 8*(p3 gt half) + 16*(p4 gt half) - 16
 let limit = lim gt half
 let done = dn gt half
 echo "code = $&code"
+echo "offset = $&offset"
 echo "limit = $&limit"
 echo "done = $&done"
 destroy all
@@ -233,7 +240,7 @@ def case_plan(amplitude, frequency):
 def converter_run(name, cases, untrimmed=()):
     """Calibrate with kosa_cal, then run each (amplitude, frequency) case at the code found.
 
-    Cases in untrimmed run last, at the reset code 16. Calibration and the cases are
+    Cases in untrimmed run last, at the reset code 16 and no offset trim. Calibration and the cases are
     two ngspice sessions on the same devices, checked to carry the same mismatch draw.
     Returns the code, limit, and for each case the true RMS of the electrode current
     and the settled mean of I(OUT), both over whole periods.
@@ -243,6 +250,7 @@ def converter_run(name, cases, untrimmed=()):
                                            CALIBRATE.format(end=CAL_END, at=CAL_END - 5e-6, vdd=vdd,
                                                             fingerprint=FINGERPRINT)))
     code = int(round(printed(calibration, "code")))
+    offset = int(round(printed(calibration, "offset")))
 
     control = []
     plans = []
@@ -257,11 +265,11 @@ def converter_run(name, cases, untrimmed=()):
                                    file=plan["file"], probes=" v(xdut.vbn) v(xdut.vbp)" if first else "",
                                    fingerprint=FINGERPRINT if first else ""))
 
-    control.append(f"alterparam hold=1\nalterparam fixcode={code}")
+    control.append(f"alterparam hold=1\nalterparam fixcode={code}\nalterparam fixoffset={offset}")
     for amplitude, frequency in cases:
         add_case(amplitude, frequency, False)
     if untrimmed:
-        control.append("alterparam fixcode=16")
+        control.append("alterparam fixcode=16\nalterparam fixoffset=0")
         for amplitude, frequency in untrimmed:
             add_case(amplitude, frequency, True)
     output = run(name, deck(f"{name}: kosa_core at a held code", BENCH, "\n".join(control), logic=False))
@@ -276,7 +284,7 @@ def converter_run(name, cases, untrimmed=()):
         if abs(first - second) > 100e-6:
             raise SimulationError(f"the two sessions drew different devices ({node} {first} and {second})")
 
-    result = {"code": code, "limit": int(round(printed(calibration, "limit"))), "cases": [], "untrimmed": []}
+    result = {"code": code, "offset": offset, "limit": int(round(printed(calibration, "limit"))), "cases": [], "untrimmed": []}
     if printed(calibration, "done") < 0.5:
         raise SimulationError("calibration did not finish")
     folder = Path(environment()["SIGNOFF_DIR"])
@@ -293,7 +301,8 @@ def converter_run(name, cases, untrimmed=()):
 
 
 def report(result, stream=sys.stdout):
-    runs = [(16, case) for case in result["untrimmed"]] + [(result["code"], case) for case in result["cases"]]
+    runs = [("16, offset 0", case) for case in result["untrimmed"]]
+    runs += [(f"{result['code']}, offset {result['offset']:+d}", case) for case in result["cases"]]
     for code, case in runs:
         print(f"# code {code}, {case['amplitude'] * 1e9:.0f} nA peak, {case['frequency'] / 1e3:.0f} kHz: true "
               f"{case['true'] * 1e9:.3f} nA, out {case['measured'] * 1e9:.3f} nA, {case['error']:+.2f} %", file=stream)

@@ -7,7 +7,7 @@ Xrefs ICAL IREF 0 kosa_refs
 Rload OUT LOAD 100k
 Cload OUT 0 1p
 Vload LOAD 0 0.6
-Xlevels VDD 0 T0 T1 T2 T3 T4 CAL CHOP kosa_levels code={tcode}
+Xlevels VDD 0 T0 T1 T2 T3 T4 O0 O1 O2 O3 O4 CAL CHOP kosa_levels code={tcode}
 Iel 0 IIN 0
 Rel IIN 0 1G
 Cel IIN 0 1p
@@ -16,7 +16,8 @@ Cel IIN 0 1p
 Xbias VDD 0 IREF VBN VBP kosa_bias
 Xswitch VDD 0 IIN ICAL X TO OUT CN CAL CHOP kosa_cal_switch
 Vx X 0 0.35
-Xlpf VDD 0 VCP VBN kosa_lpf
+Xlpf VDD 0 VCP IFB VBN kosa_lpf
+XMifb IFB IFB 0 0 sg13_lv_nmos w=2u l=32u
 Xtrim VDD 0 VCP TO T0 T1 T2 T3 T4 kosa_trim
 Xcomp VDD 0 CN COMP CAL VBN IREF VBP kosa_comp
 

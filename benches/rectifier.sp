@@ -18,7 +18,8 @@ Csrc src 0 1p
 Rsw src x 10k
 Csw x 0 5f
 
-Xrect vddr 0 x rout vbn iref vbp kosa_rect
+Xrect vddr 0 x rout vbn iref vbp ga ga vgn vgn kosa_rect
+Xzt vddr 0 x vbn iref 0 0 0 0 vddr kosa_ztrim
 
 * next stage, a diode on a 0.5 V node
 Vr rout rl 0

@@ -1,4 +1,4 @@
-* kosa_rect input regulation loop, phase margin by Tian's method
+* feedback loops of kosa_rect and kosa_sqdiv, phase margin by Tian's method
 
 Vdd vdd 0 {vdd}
 Vddr vddr 0 {vdd}
@@ -16,40 +16,44 @@ Csrc src 0 1p
 Rsw src x 10k
 Csw x 0 5f
 
-Xrect vddr 0 x rout vbn iref vbp kosa_rect
-
-* next stage
+* rectifier with its offset trim at mid code, which adds nothing, loaded by a diode on a 0.5 V node
+Xrect vddr 0 x rout vbn iref vbp ga g vga vgn kosa_rect
+Xzt vddr 0 x vbn iref 0 0 0 0 vddr kosa_ztrim
 Vr rout rl 0
 XMload rl rl ns 0 sg13_lv_nmos w=4u l=1u
 Vns ns 0 0.5
 
-* The loop is broken at the 1 ohm link Rg between the amplifier output (ga)
-* and the common-gate device's gate (g). Vinj sits across the link, so it
-* acts in series with it, and Iinj drives the amplifier side.
-Vinj xrect.ga xrect.g DC 0 AC 0
-Iinj 0 xrect.ga DC 0 AC 0
+* Each loop is closed through a zero-volt source between the two ports that
+* kosa_core joins, and a current source drives the driving side.
+Vinj ga g DC 0 AC 0
+Iinj 0 ga DC 0 AC 0
+Vinf vga vgn DC 0 AC 0
+Iinf 0 vga DC 0 AC 0
+
+* squarer with the filter device, its capacitor and its copies, r set per run
+Ir vdd gn DC 100n
+Xsq vdd 0 gn vcp ifb nfb ng vbn vbp kosa_sqdiv
+Xlpf vdd 0 vcp ifb vbn kosa_lpf
+Xcap vcp vdd kosa_lpf_cap
+Vinb nfb ng DC 0 AC 0
+Iinb 0 nfb DC 0 AC 0
 
 .control
-set bias_list = ( 0 200n -200n )
-set name_list = ( pm_0 pm_pos pm_neg )
 let pm_worst = 360
-let k = 1
-foreach bias $bias_list
-  alter Isig dc = $bias
+let pm_follower = 360
+let pm_nodeb = 360
 
-  * voltage injection
+* input regulation loop, ga to g, at 0 and +-200 nA
+foreach bias 0 200n -200n
+  alter Isig dc = $bias
   alter @Vinj[acmag] = 1
   alter @Iinj[acmag] = 0
   ac dec 20 1k 10g
   set voltage_plot = $curplot
-
-  * current injection
   alter @Vinj[acmag] = 0
   alter @Iinj[acmag] = 1
   ac dec 20 1k 10g
-
-  * Middlebrook's combination of the two ratios
-  let tv = -{$voltage_plot}.v(xrect.ga)/{$voltage_plot}.v(xrect.g)
+  let tv = -{$voltage_plot}.v(ga)/{$voltage_plot}.v(g)
   let ti = (1 - i(Vinj))/i(Vinj)
   let loop = (tv*ti - 1)/(tv + ti + 2)
   let loop_db = db(loop)
@@ -57,12 +61,64 @@ foreach bias $bias_list
   meas ac f_unity when loop_db=0 fall=1
   meas ac phase_unity find loop_phase at=f_unity
   let pm = 180 + phase_unity
-  echo "$name_list[$&k] = $&pm"
+  echo "pm_input_at_$bias = $&pm"
   if pm < pm_worst
     let pm_worst = pm
   end
-  let k = k + 1
 end
+alter @Iinj[acmag] = 0
+
+* follower gate amplifier loop, vga to vgn, at 0, +-20 and +-200 nA
+foreach bias 0 20n -20n 200n -200n
+  alter Isig dc = $bias
+  alter @Vinf[acmag] = 1
+  alter @Iinf[acmag] = 0
+  ac dec 20 1k 10g
+  set voltage_plot = $curplot
+  alter @Vinf[acmag] = 0
+  alter @Iinf[acmag] = 1
+  ac dec 20 1k 10g
+  let tv = -{$voltage_plot}.v(vga)/{$voltage_plot}.v(vgn)
+  let ti = (1 - i(Vinf))/i(Vinf)
+  let loop = (tv*ti - 1)/(tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_phase = 180/pi*cph(loop)
+  meas ac f_unity when loop_db=0 fall=1
+  meas ac phase_unity find loop_phase at=f_unity
+  let pm = 180 + phase_unity
+  echo "pm_follower_at_$bias = $&pm"
+  if pm < pm_follower
+    let pm_follower = pm
+  end
+end
+alter @Iinf[acmag] = 0
+
+* node B regulation loop, nfb to ng, at 20 and 200 nA of Iout
+foreach level 20n 200n
+  alter Ir dc = $level
+  alter @Vinb[acmag] = 1
+  alter @Iinb[acmag] = 0
+  ac dec 20 1k 10g
+  set voltage_plot = $curplot
+  alter @Vinb[acmag] = 0
+  alter @Iinb[acmag] = 1
+  ac dec 20 1k 10g
+  let tv = -{$voltage_plot}.v(nfb)/{$voltage_plot}.v(ng)
+  let ti = (1 - i(Vinb))/i(Vinb)
+  let loop = (tv*ti - 1)/(tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_phase = 180/pi*cph(loop)
+  meas ac f_unity when loop_db=0 fall=1
+  meas ac phase_unity find loop_phase at=f_unity
+  let pm = 180 + phase_unity
+  echo "pm_nodeb_at_$level = $&pm"
+  if pm < pm_nodeb
+    let pm_nodeb = pm
+  end
+end
+
 echo "pm_deg = $&pm_worst"
+echo "pm_follower_deg = $&pm_follower"
+echo "pm_nodeb_deg = $&pm_nodeb"
 .endc
 .end

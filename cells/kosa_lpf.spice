@@ -1,9 +1,12 @@
-* kosa_lpf: log device, start-up injector
-.subckt kosa_lpf VDD VSS VCP VBN
+* kosa_lpf: log device, its copies on VCP, start-up injector
+.subckt kosa_lpf VDD VSS VCP IFB VBN
 
 * log device, 100 unit fingers of w=0.5u l=12u
 * Iout = I0 exp((VDD - VCP)/(n UT)), so C d(VDD - VCP)/dt = Isq - Iout
 XMlog VCP VCP VDD VDD sg13_lv_pmos w=50u l=12u ng=100   $ unit of the trim mirror, IC below 0.02 at 300 nA, long L for Early voltage
+
+* Iout copy into the squarer's return mirror, interdigitated with the log device
+XMcp IFB VCP VDD VDD sg13_lv_pmos w=50u l=12u ng=100   $ PMOS copy, accurate without a cascode
 
 * start-up sense, an Iout copy against a sink of about 5 nA
 XMsp SN VCP VDD VDD sg13_lv_pmos w=50u l=12u ng=100    $ full copy, so the threshold is set by the sink alone
@@ -18,6 +21,4 @@ XMj2 J2 SN J1 VDD sg13_lv_pmos w=0.5u l=1u
 XMj3 J2 VBN VSS VSS sg13_lv_nmos w=12u l=48u            $ two reference units each, about 200 nA in all
 XMj4 J2 VBN VSS VSS sg13_lv_nmos w=12u l=48u
 
-Cw1 VCP VSS 20f
-Cw2 SN VSS 3f
 .ends kosa_lpf

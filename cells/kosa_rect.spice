@@ -1,5 +1,5 @@
 * kosa_rect: regulated common-gate input and class-AB full-wave rectifier
-.subckt kosa_rect VDD VSS X ROUT VBN VCN VBP
+.subckt kosa_rect VDD VSS X ROUT VBN VCN VBP GA G VGA VGN
 
 * input bias sink, 300 nA
 * three whole reference units, because scaling the 48 um device by W is not accurate
@@ -16,12 +16,12 @@ XMcg D G X VSS sg13_lv_nmos w=2u l=0.5u
 * regulation amplifier, loop gain about 4
 * XMl and XMr replicate XMcg and XMa at a third of the current, so the
 * amplifier output sits at X plus one XMcg gate voltage at every corner.
-* Rg is a plain link. The stability testbench injects across it.
+* GA and G are two ports that kosa_core joins, so that the stability
+* testbench can inject between them.
 XMa GA X VSS VSS sg13_lv_nmos w=1.5u l=20u
 XMl GA GA XR VSS sg13_lv_nmos w=1.2u l=0.5u
 XMr XR XR VSS VSS sg13_lv_nmos w=0.5u l=20u
 XMia GA VBP VDD VDD sg13_lv_pmos w=48u l=2u ng=12
-Rg GA G 1
 
 * PMOS mirror to Z
 * self-cascoded (top 32 times stronger) so that the copy ignores the Z swing
@@ -44,11 +44,12 @@ XMsz7 Z G ZC VSS sg13_lv_nmos w=2u l=0.5u
 * follower gate amplifier
 * Holds Z near D, which cuts the Z swing at each reversal about fivefold.
 * The load is a long triode PMOS acting as a resistor, so the gain stays low
-* and the loop keeps its margin whatever the follower current.
+* and the loop keeps its margin whatever the follower current. VGA and VGN
+* are joined in kosa_core, as GA and G are.
 XMzt ZT VBN VSS VSS sg13_lv_nmos w=24u l=48u
-XMz3 VGN Z ZT VSS sg13_lv_nmos w=4u l=0.5u
+XMz3 VGA Z ZT VSS sg13_lv_nmos w=4u l=0.5u
 XMz4 VDD D ZT VSS sg13_lv_nmos w=4u l=0.5u
-XMzr VGN VSS VDD VDD sg13_lv_pmos w=0.15u l=6.5u
+XMzr VGA VSS VDD VDD sg13_lv_pmos w=0.15u l=6.5u
 
 * class-AB followers, Ip*In = Iq^2
 XMn S VGN Z VSS sg13_lv_nmos w=1u l=1u

@@ -37,7 +37,4 @@ XMs3 TO TB3 D3 VDD sg13_lv_pmos w=0.5u l=0.13u
 XMd3 VSS T3 D3 VDD sg13_lv_pmos w=0.3u l=0.13u
 XMs4 TO TB4 D4 VDD sg13_lv_pmos w=1u l=0.13u
 XMd4 VSS T4 D4 VDD sg13_lv_pmos w=0.3u l=0.13u
-
-Cw0 TO VSS 8f
-Cw1 VCP VSS 10f
 .ends kosa_trim
