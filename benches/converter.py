@@ -174,8 +174,8 @@ Vrst RSTS 0 PWL(0 0 1u 0 1.005u {vdd} 5u {vdd} 5.005u {hold*vdd})
 Rrst RSTS RSTR 1k
 Xrst RST_N RSTR VDD 0 sg13g2_inv_1
 
-Xlogic VDD 0 CLK RST_N COMP T0 T1 T2 T3 T4 O0 O1 O2 O3 O4 CAL CHOP DONE LIMIT kosa_cal_logic hold={hold} code={fixcode} offset={fixoffset}
-Xdut VDD 0 IIN ICAL IREF OUT T0 T1 T2 T3 T4 O0 O1 O2 O3 O4 CAL CHOP COMP kosa_core
+Xlogic VDD 0 CLK RST_N COMP T0 T1 T2 T3 T4 O0 O1 O2 O3 O4 CAL CHOP EQ DONE LIMIT kosa_cal_logic hold={hold} code={fixcode} offset={fixoffset}
+Xdut VDD 0 IIN ICAL IREF OUT T0 T1 T2 T3 T4 O0 O1 O2 O3 O4 CAL CHOP EQ COMP kosa_core
 """
 
 FINGERPRINT = """meas tran fp_vbn_at find v(xdut.vbn) at=9u

@@ -11,14 +11,14 @@ Cload OUT 0 1p
 Vload LOAD 0 0.6
 
 * idle logic holds its final code through the kit buffers
-Xlevels VDD 0 T0 T1 T2 T3 T4 O0 O1 O2 O3 O4 CAL CHOP kosa_levels code=16
+Xlevels VDD 0 T0 T1 T2 T3 T4 O0 O1 O2 O3 O4 CAL CHOP EQ kosa_levels code=16
 
 * electrode, DC at its RMS for the operating point
 Bel 0 IIN I = time <= 0 ? apk/sqrt(2) : apk*sin(2*pi*frq*time)
 Rel IIN 0 1G
 Cel IIN 0 1p
 
-Xdut VDD 0 IIN ICAL IREF OUT T0 T1 T2 T3 T4 O0 O1 O2 O3 O4 CAL CHOP COMP kosa_core
+Xdut VDD 0 IIN ICAL IREF OUT T0 T1 T2 T3 T4 O0 O1 O2 O3 O4 CAL CHOP EQ COMP kosa_core
 .option maxstep=100n
 .control
 save i(vdd) v(VDD)

@@ -9,7 +9,7 @@ Iref 0 iref 100n
 Rref iref 0 10G
 Cref iref 0 0.5p
 Xbias vdd 0 iref vbn vbp kosa_bias
-Xcomp vdd 0 cn comp cal vbn iref vbp kosa_comp
+Xcomp vdd 0 cn comp cal 0 vbn iref vbp kosa_comp
 
 * logic inputs through kit buffers
 Vcal cal_in 0 0

@@ -56,7 +56,7 @@ Cout out 0 1p
 
 Xtrim vdd 0 vcp to t0 t1 t2 t3 t4 kosa_trim
 Xsw vdds 0 iin ical x to out cn cal chop kosa_cal_switch
-Xcomp vddc 0 cn comp cal vbn iref vbp kosa_comp
+Xcomp vddc 0 cn comp cal 0 vbn iref vbp kosa_comp
 
 .control
 save i(vout) i(vddc) i(vdds) v(vdd) v(comp)

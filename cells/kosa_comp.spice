@@ -1,5 +1,5 @@
 * kosa_comp: current comparator, power-gated
-.subckt kosa_comp VDD VSS CN COMP CAL VBN VCN VBP
+.subckt kosa_comp VDD VSS CN COMP CAL EQ VBN VCN VBP
 
 * enable
 XMcp CALB CAL VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -30,6 +30,14 @@ XMcl CN CAL VDD VDD sg13_lv_pmos w=0.3u l=1u
 XMh VH CALB VDD VDD sg13_lv_pmos w=1u l=0.13u
 XM1p M CN VH VDD sg13_lv_pmos w=1u l=2u
 XM1n M CN VSS VSS sg13_lv_nmos w=0.15u l=2u
+
+* equaliser, shorts CN to the first inverter's output for half of every period
+* CN and TO otherwise start each trial at the rail that the last one left,
+* and half a step (0.5 nA) can't move about 100 fF back within the trial.
+XMeqi EQB EQ VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMeqj EQB EQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMeqn CN EQ M VSS sg13_lv_nmos w=0.3u l=0.13u
+XMeqp CN EQB M VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * second inverter, long L because M slews slowly through its threshold
 XM2p COMP M VDD VDD sg13_lv_pmos w=0.3u l=1u

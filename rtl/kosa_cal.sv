@@ -15,6 +15,7 @@ module kosa_cal (
     output logic [4:0] offset,
     output logic       cal,
     output logic       chop,
+    output logic       equalise,
     output logic       done,
     output logic       limit
 );
@@ -39,6 +40,8 @@ module kosa_cal (
     logic signed [6:0] offset_next;
     logic signed [4:0] offset_value;
     logic        [5:0] code_sum;
+    logic              change_rise;
+    logic              change_fall;
 
     // Clear the bit under test if the output was above the reference, then try the next one.
     function automatic logic [4:0] resolve(input logic [4:0] code, input logic [2:0] index,
@@ -54,6 +57,19 @@ module kosa_cal (
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)     sample <= 1'b0;
         else if (!done) sample <= comp;
+
+    // Equalise the comparator for the first half of every calibration period, so that a trial
+    // never starts from the rail that the previous one left. The pulse starts on the rising edge
+    // and ends on the falling edge, and the last period before done has none.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) change_rise <= 1'b0;
+        else        change_rise <= change_rise ^ (cal && !done && period != FINISH - 1);
+
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) change_fall <= 1'b0;
+        else        change_fall <= change_rise;
+
+    assign equalise = change_rise ^ change_fall;
 
     assign coarse_step = period - 7'(WAIT);
     assign fine_step   = period - 7'(FINE);

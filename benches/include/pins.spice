@@ -11,7 +11,7 @@ Cref IREF VSS 0.5p
 .ends kosa_refs
 
 * static logic levels through kit buffers, as the calibration logic drives them
-.subckt kosa_levels VDD VSS T0 T1 T2 T3 T4 O0 O1 O2 O3 O4 CAL CHOP code=16 offset=0 cal=0 chop=0
+.subckt kosa_levels VDD VSS T0 T1 T2 T3 T4 O0 O1 O2 O3 O4 CAL CHOP EQ code=16 offset=0 cal=0 chop=0
 V0 A0 VSS {vdd*(code - 2*floor(code/2))}
 V1 A1 VSS {vdd*(floor(code/2) - 2*floor(code/4))}
 V2 A2 VSS {vdd*(floor(code/4) - 2*floor(code/8))}
@@ -32,6 +32,7 @@ X3 T3 A3 VDD VSS sg13g2_buf_1
 X4 T4 A4 VDD VSS sg13g2_buf_1
 X5 CAL A5 VDD VSS sg13g2_buf_1
 X6 CHOP A6 VDD VSS sg13g2_buf_1
+X12 EQ VSS VDD VSS sg13g2_buf_1
 X7 O0 B0 VDD VSS sg13g2_buf_1
 X8 O1 B1 VDD VSS sg13g2_buf_1
 X9 O2 B2 VDD VSS sg13g2_buf_1
