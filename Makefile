@@ -5,21 +5,37 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include mk/rtl.mk
 
-.PHONY: all converter test unit signoff clean
+.PHONY: all converter test unit layout rules signoff crossings clean
 
-all: rtl
+GDS := build/gds/kosa_sqdiv.gds build/gds/kosa_lpf.gds build/gds/kosa_trim.gds
+
+all: rtl layout
+
+# drawn blocks, from the kit's PCells
+layout: $(GDS)
+
+$(GDS) &: layout/kosa_layout.py
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/kosa_layout.py
+
+# LU.b and the wide-metal spacing, measured on the drawn blocks
+rules: layout
+	@mkdir -p build
+	python3 layout/rules.py $(GDS) > build/rules.txt || { cat build/rules.txt; exit 1; }
+	@cat build/rules.txt
+	@grep -qx 'lu_b_violations = 0' build/rules.txt
+	@grep -qx 'wide_space_violations = 0' build/rules.txt
 
 # calibration, then a 100 nA peak 100 kHz sine, at typical
-converter: rtl
+converter: rtl layout
 	signoff sim benches/typical.toml typical --corner typ
 
-# measurement code, then the whole sign-off on each configuration
-test: unit signoff
+# measurement code, the rule measurement, then the whole sign-off on each configuration
+test: unit rules signoff
 
 unit:
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \
@@ -29,7 +45,7 @@ signoff: rtl
 # single bench at one corner while designing, e.g. make sim BENCH=ripple CORNER=typ
 BENCH ?= accuracy
 CORNER ?= typ
-sim: rtl
+sim: rtl layout
 	signoff sim signoff/kosa_rms.toml $(BENCH) --corner $(CORNER)
 
 clean:

@@ -60,7 +60,11 @@ Vnx nx 0 0.6
 Cout out 0 1p
 
 Xtrim vdd 0 vcp to t0 t1 t2 t3 t4 kosa_trim
-Xsw vdd 0 iin ical x to out cn cal chop kosa_cal_switch
+* common-gate level for the IIN park, 0.35 V plus one input device gate voltage at 300 nA
+Igate vdd gb 300n
+XMgate gb gb xr 0 sg13_lv_nmos w=2u l=0.5u
+Vxr xr 0 0.35
+Xsw vdd 0 iin ical x to out cn cal chop gb vbn iref kosa_cal_switch
 Xcomp vdd 0 cn comp cal eq vbn iref vbp kosa_comp
 
 .control

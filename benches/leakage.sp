@@ -14,7 +14,11 @@ Cel IIN 0 1p
 
 * blocks of the output path, with VCP driven from the bench
 Xbias VDD 0 IREF VBN VBP kosa_bias
-Xswitch VDD 0 IIN ICAL X TO OUT CN CAL CHOP kosa_cal_switch
+* common-gate level for the IIN park, 0.35 V plus one input device gate voltage at 300 nA
+Igate VDD GB 300n
+XMgate GB GB XR 0 sg13_lv_nmos w=2u l=0.5u
+Vxr XR 0 0.35
+Xswitch VDD 0 IIN ICAL X TO OUT CN CAL CHOP GB VBN IREF kosa_cal_switch
 Vx X 0 0.35
 Xlpf VDD 0 VCP IFB VBN kosa_lpf
 XMifb IFB IFB 0 0 sg13_lv_nmos w=2u l=32u

@@ -5,7 +5,13 @@ Vdd vdd 0 {vdd}
 Iref 0 iref 100n
 Rref iref 0 10G
 Cref iref 0 0.5p
-Xbias vdd 0 iref vbn vbp kosa_bias
+* bias lines as kosa_bias makes them, copied into the bench as bench devices so
+* that the row judges the drawn block alone
+XMb0 vbn vbn 0 0 sg13_lv_nmos w=6u l=48u
+XMb1 iref iref vbn 0 sg13_lv_nmos w=4u l=4u
+XMb2 nb2 vbn 0 0 sg13_lv_nmos w=6u l=48u
+XMb3 vbp iref nb2 0 sg13_lv_nmos w=4u l=4u
+XMb4 vbp vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 
 * copy ratio, filter current pulled out of VCP
 Xdut vdd 0 vcp ifb vbn kosa_lpf

@@ -39,7 +39,11 @@ Rout outl nx 100k
 Vnx nx 0 0.6
 Cout out 0 1p
 
-Xdut vdd 0 iin ical x to out cn cal chop kosa_cal_switch
+* common-gate level for the IIN park, 0.35 V plus one input device gate voltage at 300 nA
+Igate vdd gb 300n
+XMgate gb gb xr 0 sg13_lv_nmos w=2u l=0.5u
+Vxr xr 0 0.35
+Xdut vdd 0 iin ical x to out cn cal chop gb vbn iref kosa_cal_switch
 
 .control
 save i(vx) i(vout) v(vdd) v(iin)

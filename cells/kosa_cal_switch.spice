@@ -1,5 +1,5 @@
 * kosa_cal_switch: input and output routing, chopped calibration current
-.subckt kosa_cal_switch VDD VSS IIN ICAL X TO OUT CN CAL CHOP
+.subckt kosa_cal_switch VDD VSS IIN ICAL X TO OUT CN CAL CHOP G VBN VCN
 
 * mode logic, minimum size
 XMl0p CALB CAL VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -43,8 +43,23 @@ XCl6 LINK VSS cap_cmim w=11.5u l=11.5u
 * and leak into X.
 XMin X CALB IIN VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* IIN park toward VDD - VT during calibration
-XMip VDD CAL IIN VSS sg13_lv_nmos w=0.3u l=0.13u
+* IIN park, a copy of the rectifier's input stage during calibration
+* The electrode keeps driving IIN while X takes ICAL, so the park must sink
+* and source it near VX. A park that only sourced let IIN rise to 4 V under
+* 100 nA, and X sat at 0.77 V for 20 us when it was released.
+XMip IP CAL IIN VSS sg13_lv_nmos w=0.5u l=0.13u
+XMpc VDD G IP VSS sg13_lv_nmos w=2u l=0.5u              $ copy of the common-gate device on the same gate, so IP sits at VX
+XMpq1 PQ1 VBN VSS VSS sg13_lv_nmos w=6u l=48u           $ 300 nA, three reference units, above the 200 nA peak
+XMpq2 IP PG PQ1 VSS sg13_lv_nmos w=4u l=8u ng=2
+XMpq3 PQ2 VBN VSS VSS sg13_lv_nmos w=6u l=48u
+XMpq4 IP PG PQ2 VSS sg13_lv_nmos w=4u l=8u ng=2
+XMpq5 PQ3 VBN VSS VSS sg13_lv_nmos w=6u l=48u
+XMpq6 IP PG PQ3 VSS sg13_lv_nmos w=4u l=8u ng=2
+
+* park sink gate, VCN during calibration, else VSS
+XMpgn VCN CAL PG VSS sg13_lv_nmos w=0.3u l=0.13u
+XMpgp VCN CALB PG VDD sg13_lv_pmos w=0.3u l=0.13u
+XMpgo PG CALB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * output switch
 XMon TO CALB OUT VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -82,6 +97,7 @@ XMfe F1 F1 C VSS sg13_lv_nmos w=0.3u l=0.13u
 
 Cw0 X VSS 5f
 Cw1 IIN VSS 5f
+Cw8 IP VSS 3f
 Cw2 ICAL VSS 5f
 Cw3 G1 VSS 5f
 Cw4 G2 VSS 3f

@@ -1,7 +1,7 @@
 * kosa_core: the converter, every analog block
 .subckt kosa_core VDD VSS IIN ICAL IREF OUT T0 T1 T2 T3 T4 O0 O1 O2 O3 O4 CAL CHOP EQ COMP
 Xbias VDD VSS IREF VBN VBP kosa_bias
-Xswitch VDD VSS IIN ICAL X TO OUT CN CAL CHOP kosa_cal_switch
+Xswitch VDD VSS IIN ICAL X TO OUT CN CAL CHOP GA VBN IREF kosa_cal_switch
 Xrect VDD VSS X GN VBN IREF VBP GA GA VGN VGN kosa_rect
 Xztrim VDD VSS X VBN IREF O0 O1 O2 O3 O4 kosa_ztrim
 Xsqdiv VDD VSS GN VCP IFB NFB NFB VBN VBP kosa_sqdiv
