@@ -48,5 +48,14 @@ CORNER ?= typ
 sim: rtl layout
 	signoff sim signoff/kosa_rms.toml $(BENCH) --corner $(CORNER)
 
+# each block's shortest bench at the crossings, outside CI; results go in doc/crossings.rst
+CROSSINGS := ff_low ss_bcs ff_wcs
+CROSSING_BENCHES := rectifier stability headroom sqdiv_block lpf_block trim_block trip decide switch leakage ripple
+crossings: rtl layout
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner 2>&1 | head -1 | tee -a build/crossings/results.txt; \
+	done; done
+
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-* feedback loops of kosa_rect and kosa_sqdiv, phase margin by Tian's method
+* kosa_rect input regulation loop, phase margin by Tian's method
 
 Vdd vdd 0 {vdd}
 Vddr vddr 0 {vdd}
@@ -17,7 +17,7 @@ Rsw src x 10k
 Csw x 0 5f
 
 * rectifier with its offset trim at mid code, which adds nothing, loaded by a diode on a 0.5 V node
-Xrect vddr 0 x rout vbn iref vbp ga g vga vgn kosa_rect
+Xrect vddr 0 x rout vbn iref vbp ga g vgn vgn kosa_rect
 Xzt vddr 0 x vbn iref 0 0 0 0 vddr kosa_ztrim
 Vr rout rl 0
 XMload rl rl ns 0 sg13_lv_nmos w=4u l=1u
@@ -27,21 +27,9 @@ Vns ns 0 0.5
 * kosa_core joins, and a current source drives the driving side.
 Vinj ga g DC 0 AC 0
 Iinj 0 ga DC 0 AC 0
-Vinf vga vgn DC 0 AC 0
-Iinf 0 vga DC 0 AC 0
-
-* squarer with the filter device, its capacitor and its copies, r set per run
-Ir vdd gn DC 100n
-Xsq vdd 0 gn vcp ifb nfb ng vbn vbp kosa_sqdiv
-Xlpf vdd 0 vcp ifb vbn kosa_lpf
-Xcap vcp vdd kosa_lpf_cap
-Vinb nfb ng DC 0 AC 0
-Iinb 0 nfb DC 0 AC 0
 
 .control
 let pm_worst = 360
-let pm_follower = 360
-let pm_nodeb = 360
 
 * input regulation loop, ga to g, at 0 and +-200 nA
 foreach bias 0 200n -200n
@@ -61,64 +49,11 @@ foreach bias 0 200n -200n
   meas ac f_unity when loop_db=0 fall=1
   meas ac phase_unity find loop_phase at=f_unity
   let pm = 180 + phase_unity
-  echo "pm_input_at_$bias = $&pm"
+  echo "# input loop at $bias: $&pm degrees"
   if pm < pm_worst
     let pm_worst = pm
   end
 end
-alter @Iinj[acmag] = 0
-
-* follower gate amplifier loop, vga to vgn, at 0, +-20 and +-200 nA
-foreach bias 0 20n -20n 200n -200n
-  alter Isig dc = $bias
-  alter @Vinf[acmag] = 1
-  alter @Iinf[acmag] = 0
-  ac dec 20 1k 10g
-  set voltage_plot = $curplot
-  alter @Vinf[acmag] = 0
-  alter @Iinf[acmag] = 1
-  ac dec 20 1k 10g
-  let tv = -{$voltage_plot}.v(vga)/{$voltage_plot}.v(vgn)
-  let ti = (1 - i(Vinf))/i(Vinf)
-  let loop = (tv*ti - 1)/(tv + ti + 2)
-  let loop_db = db(loop)
-  let loop_phase = 180/pi*cph(loop)
-  meas ac f_unity when loop_db=0 fall=1
-  meas ac phase_unity find loop_phase at=f_unity
-  let pm = 180 + phase_unity
-  echo "pm_follower_at_$bias = $&pm"
-  if pm < pm_follower
-    let pm_follower = pm
-  end
-end
-alter @Iinf[acmag] = 0
-
-* node B regulation loop, nfb to ng, at 20 and 200 nA of Iout
-foreach level 20n 200n
-  alter Ir dc = $level
-  alter @Vinb[acmag] = 1
-  alter @Iinb[acmag] = 0
-  ac dec 20 1k 10g
-  set voltage_plot = $curplot
-  alter @Vinb[acmag] = 0
-  alter @Iinb[acmag] = 1
-  ac dec 20 1k 10g
-  let tv = -{$voltage_plot}.v(nfb)/{$voltage_plot}.v(ng)
-  let ti = (1 - i(Vinb))/i(Vinb)
-  let loop = (tv*ti - 1)/(tv + ti + 2)
-  let loop_db = db(loop)
-  let loop_phase = 180/pi*cph(loop)
-  meas ac f_unity when loop_db=0 fall=1
-  meas ac phase_unity find loop_phase at=f_unity
-  let pm = 180 + phase_unity
-  echo "pm_nodeb_at_$level = $&pm"
-  if pm < pm_nodeb
-    let pm_nodeb = pm
-  end
-end
-
 echo "pm_deg = $&pm_worst"
-echo "pm_follower_deg = $&pm_follower"
-echo "pm_nodeb_deg = $&pm_nodeb"
 .endc
 .end

@@ -144,3 +144,109 @@ NMOS devices, and with SN mid-rail both conducted and pulled VBN down (0.19 V
 instead of 0.24 V at slow_cold). It showed up as two command-bench sessions that
 disagreed on VBN. The sink now sits on VBN permanently, and the PMOS switches
 alone stop the injection, still with reverse VSG when idle.
+
+Input offset at small amplitude
+-------------------------------
+
+Under mismatch the 300 nA class-A bias, mirrored into Z and taken out again by
+a separate sink, left up to about 14 nA of input offset, and a true-RMS
+converter adds it in quadrature (8 to 41 percent high at 20 nA peak in 7 of
+10 seeds). The new cell kosa_ztrim adds -16 to +15 nA into X in 1 nA steps, and
+kosa_cal sets it from the two chopped searches, whose codes differ by about
+two codes a nA. A coarse pass of 2-period trials (bits 4 to 1 of each
+polarity) loads the offset first, so that the fine searches stay inside the
+trim range, and the fine pass adds half of what is left.
+
+Three things went wrong on the way. The first version sat on Z, where its
+switch node added capacitance at the node that swings at every reversal. Its
+unit sources then hung on the rectifier's VBP line, and 47 um2 of extra gate
+there slowed the input amplifier, which cost 2.5 percent of mean square at
+50 nA and 1 MHz (0.944 to 0.919); the units now have a private line, one
+reference unit into a 100-finger diode of the unit, which also makes the step
+1.00 nA at every corner instead of 0.8 to 1.6 nA. Last, the NMOS copy that
+pulls from X carried 0.9 nA at VGS = 0 at fast_hot even behind a series
+switch, so the code is offset-binary with a fixed pull of 14 units that comes
+out as about 16 (the copy reads 16 percent high from DIBL), and no NMOS copy is
+ever idle.
+
+The code difference also holds the half-gain mismatch of the rectifier, which
+the chopped calibration can't tell from an offset at one amplitude. A seed with
+8 percent between the halves and a 10 nA offset came out 4.6 nA over-corrected
+and read 9.7 percent low at 20 nA peak. The halves' gains are set by the
+negative half's NMOS mirror (2 um2 devices, about 5 percent sigma on the half
+ratio).
+
+Node B regulation loop near oscillation
+---------------------------------------
+
+The loop from B through Mb, NFB and Mf back to B had 57 dB of gain and crossed
+0 dB near 28 MHz with about 5 degrees of margin at 20 nA. A 20 fF cap_cmim from
+NFB to B splits the two poles, and the margin is now 92 degrees at 20 nA and
+61 degrees at 200 nA at typical.
+
+Comparator decisions from the rail
+----------------------------------
+
+CN and TO start every trial at the rail left by the previous one, so half a
+step (0.5 nA) can't bring about 100 fF back within the trial. The comparator
+now shorts CN to its first inverter's output for the first half of every
+calibration period (EQ, from kosa_cal), and decides in the second half. The
+decision bench steps from 3 percent above the trip to 0.3 percent below, and
+back, and reads COMP at the end of the first period. A DC sweep of the
+comparator did not converge at slow_cold, so the bench finds the trip current
+on a slow ramp with the equaliser pulsed; without the equaliser the crossing
+lagged the ramp by about 0.5 nA.
+
+IIN park only sourced current
+-----------------------------
+
+During calibration the electrode current had nowhere to go but the pin's
+1 Gohm, so V(IIN) rose to 4 V under 100 nA, and at the fall of CAL the pin
+dumped into X. IIN is now parked on a copy of the input stage (a common-gate
+device on the rectifier's gate and a 300 nA sink that is switched off outside
+calibration), which sinks and sources it near VX. With a 200 nA peak, 50 kHz
+sine on the electrode through the whole calibration, V(IIN) stays between
+0.04 and 0.43 V at typical and the output ends 0.27 percent from the true RMS.
+
+Squarer cascode halves
+----------------------
+
+Drawing the cascodes Mcc and Mdc in common centroid as two halves of 3 um made
+each finger narrower, which raised Mcc's gate voltage and left Mc less drain
+voltage: the squarer's level-dependent gain (20 and 200 nA against 100 nA) went
+from 0.61 to 1.05 percent at typical and from 1.31 to 2.14 percent at
+slow_cold. The cascodes are now 12 um (two 6 um halves), which gives 0.57,
+0.25 and 1.75 percent at typ, slow_cold and fast_hot on the extracted cell. At
+fast_hot Mcc still runs at about 1.4 UT of drain voltage at small currents.
+
+Attempts on the rectifier's headroom
+------------------------------------
+
+The positive follower's drain margin S - Z is 21 mV at +200 nA at typical
+(4 UT is 103 mV), because S carries r while Z sits near D, which carries
+300 nA less the input. At slow_cold Z - P is 5 mV at -200 nA, because the
+stacked-diode mirror puts P two gate voltages up and the PMOS follower's gate
+reaches VSS. Three changes were simulated on the headroom bench and none was
+kept:
+
+1. The D side of the follower-gate amplifier's pair cut from 4/0.5 to
+   0.5/0.5 um, so that Z regulates about 70 mV below D. S - Z went from -82 to
+   -31 mV (margin over 4 UT) at typical and the amplifier's top swing from 42
+   to 131 mV, but Z - P at slow_cold stayed at -92 mV, and the gain at 14 nA
+   against 100 nA worsened from 1.7 to 2.3 percent.
+2. As 1 with 0.3/1 um and the sum diode and output devices twice as wide.
+   S - Z reached +11 mV at typical and +30 mV at slow_cold (-3 mV at
+   fast_hot), the amplifier swing 136 mV or more everywhere, and Z - P at
+   slow_cold was unchanged. The gain at 14 nA rose to 2.5 to 3.6 percent.
+3. As 2 with a low-voltage cascode (gates on VCN) in the negative-half mirror.
+   Z - P at slow_cold became +66 mV, but at small currents the mirror input
+   left saturation, and the gain at -14 nA went to 4.1 to 4.9 percent.
+
+Second operating point near zero input
+--------------------------------------
+
+The headroom bench's DC sweep in 2 nA steps found, at -2 nA and slow_cold, a
+solution with X at 0.09 V, Z at 1.08 V and no output; an .op at that input
+lands there too, while -4 nA and +2 nA are normal. The sweep in 10 nA steps
+does not meet it. The sine benches cross zero input every period and stay in
+the normal state, but no bench looks for this state, and it is not understood yet.
