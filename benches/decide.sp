@@ -1,4 +1,4 @@
-* decide: comparator decisions within one period after a change, from the rail left by a 3 percent step
+* decide: comparator trip against the delivered output, and decisions within one period after a change
 .option method=gear reltol=1e-4
 
 Vdd vdd 0 {vdd}
@@ -22,12 +22,14 @@ Ihigh1 rhigh1 0 100.8n
 XMhigh1 rhigh1 rhigh1 vdd vdd sg13_lv_pmos w=50u l=12u ng=100
 Iramp rramp 0 PWL(0 99n 800u 102n)
 XMramp rramp rramp vdd vdd sg13_lv_pmos w=50u l=12u ng=100
-.param search=1
-Bvcp vcp 0 V = search > 0.5 ? v(rramp) : time < 250u ? v(rhigh) : time < 500u ? v(rlow1) : time < 750u ? v(rlow) : v(rhigh1)
+Itrip rtrip 0 100n
+XMtrip rtrip rtrip vdd vdd sg13_lv_pmos w=50u l=12u ng=100
+.param search=1 calon=1
+Bvcp vcp 0 V = search > 1.5 ? v(rtrip) : search > 0.5 ? v(rramp) : time < 250u ? v(rhigh) : time < 500u ? v(rlow1) : time < 750u ? v(rlow) : v(rhigh1)
 
 * logic inputs through kit buffers, calibration mode, code 16
 * EQ is high for the first half of every 31.25 us period, as the calibration logic drives it.
-Vcal cal_in 0 {vdd}
+Vcal cal_in 0 {calon*vdd}
 Vchop chop_in 0 0
 Veq eq_in 0 PULSE(0 {vdd} 0 5n 5n 15.62u 31.25u)
 Vt0 t0_in 0 0
@@ -81,7 +83,22 @@ let trip = 99n + 3n*tcross/800u
 let trip_na = 1e9*trip
 echo "trip_na = $&trip_na"
 set trip = "$&trip"
+
+* output delivered into OUT at the trip current, normal mode
+* The error is taken against the 100 nA reference, so +0.5 is the intended
+* half step.
+alterparam search=2
+alterparam calon=0
+reset
+alter Itrip dc = $trip
+op
+let out_at_trip_na = 1e9*i(vnx)
+echo "out_at_trip_na = $&out_at_trip_na"
+let trip_err_pct = 100*(i(vnx)/100n - 1)
+echo "trip_err_pct = $&trip_err_pct"
+
 alterparam search=0
+alterparam calon=1
 reset
 alter Ihigh dc = $trip*1.03
 alter Ilow1 dc = $trip*0.997

@@ -36,17 +36,24 @@ Vpd PD 0 0.6
 * zero filter state
 .ic v(xdut.vcp)={vdd}
 .control
-save i(vload) v(iin) v(vdd)
-tran 200n 3m
+save i(vload) v(iin) v(vdd) v(cal)
+* The step is held to 100 ns because at slow_cold the run stopped at 0.76 ms with
+* a time step too small under the default of 200 ns.
+tran 200n 3m 0 100n
 meas tran final avg i(vload) from=2.9m to=3m
 let final_err_pct = 100*abs(final - 200n/sqrt(2))/(200n/sqrt(2))
 echo "final_err_pct = $&final_err_pct"
 let final_na = 1e9*final
 echo "final_na = $&final_na"
 
-* IIN stays inside the rails while it is parked for calibration
-meas tran iin_max max v(iin) from=0 to=3m
-meas tran iin_min min v(iin) from=0 to=3m
+* IIN stays inside the rails from the rise of CAL, when it is parked, to the end
+* Before CAL rises, IIN is on X while the loop starts.
+let half = v(vdd)[0]/2
+set vhalf = $&half
+meas tran tcal when v(cal)=$vhalf rise=1
+meas tran iin_max max v(iin) from=$&tcal to=3m
+meas tran iin_min min v(iin) from=$&tcal to=3m
+meas tran iin_low_all min v(iin) from=0 to=3m
 let iin_rail_mv = 1000*iin_min
 if v(vdd)[0] - iin_max < iin_min
   let iin_rail_mv = 1000*(v(vdd)[0] - iin_max)

@@ -68,9 +68,11 @@ XMib4 IB3 VBN VSS VSS sg13_lv_nmos w=0.3u l=48u
 
 * negative half into the sum
 * stacked-diode cascode mirror, so both lower devices see the same VDS
+* The lower pair sets the half-gain mismatch, which the offset calibration
+* can't tell from an offset, so it has 8 um2 a device (half the sigma of 2 um2).
 XMc1 P P P1 VSS sg13_lv_nmos w=1u l=4u
-XMi1 P1 P1 VSS VSS sg13_lv_nmos w=0.5u l=4u
-XMi2 Q2 P1 VSS VSS sg13_lv_nmos w=0.5u l=4u
+XMi1 P1 P1 VSS VSS sg13_lv_nmos w=1u l=8u
+XMi2 Q2 P1 VSS VSS sg13_lv_nmos w=1u l=8u
 XMc2 S P Q2 VSS sg13_lv_nmos w=1u l=4u
 
 * keep-alive current, about 2 nA

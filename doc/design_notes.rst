@@ -250,3 +250,41 @@ solution with X at 0.09 V, Z at 1.08 V and no output; an .op at that input
 lands there too, while -4 nA and +2 nA are normal. The sweep in 10 nA steps
 does not meet it. The sine benches cross zero input every period and stay in
 the normal state, but no bench looks for this state, and it is not understood yet.
+
+Attempts on the mismatch at 20 nA peak
+--------------------------------------
+
+The ten fixed seeds at 20, 50 and 100 nA peak, typical, after calibration:
+
+1. Offset trim on Z, units on VBP (step 0.8 to 1.6 nA over the corners): the
+   worst seed read -9.7 percent at 20 nA and -6.1 percent at 50 nA, and LIMIT
+   rose in 3 of 10, two of them with the offset trim at its end.
+2. Offset trim on X with its own bias line (step 1.00 nA), drawn blocks
+   extracted: worst 7.4 percent at 20 nA (one seed over 6 percent), 2.6 percent
+   at 50 nA, LIMIT in 2 of 10.
+3. As 2 with the negative half's lower mirror pair at 8 um2 instead of 2 um2,
+   which halves the sigma of the half-gain mismatch that the offset estimate
+   takes for offset. The seed at 7.4 percent now reads 2.2 percent and the seed
+   that raised LIMIT reads 1.3 percent with LIMIT low. The larger pair also
+   raised the rectifier's mean square at 50 nA and 1 MHz from 0.945 to 0.966 of
+   ideal at typical. This is the design as it stands.
+
+Trip offset read by a DC sweep
+------------------------------
+
+Once the IIN park was added, the DC sweep of the trip bench read the trip
+offset at fast_hot as 0.13 percent, and resizing the park's gate switches moved
+it to -0.95 percent, which a DC current can't explain. The comparator node is
+a high-impedance node, and the DC solution there is not trustworthy, as at
+slow_cold in the decision bench. The trip offset row now takes the trip found
+on the slow ramp with the equaliser pulsed, as the calibration sees it, and the
+output delivered into OUT at that current (0.36 to 0.51 percent over the
+corners).
+
+Time step too small in the sine start-up run
+--------------------------------------------
+
+With the larger negative-half mirror, the start-up run with a 200 nA peak,
+50 kHz sine on the electrode stopped at 0.76 ms at slow_cold with a time step
+too small. Holding the maximum step to 100 ns (from 200 ns) lets it run to the
+end, as does gmin = 1e-13; the first is used.

@@ -1,11 +1,16 @@
 Design review
 =============
 
-The table lists the faults found in the plan (R1 to R8) and three later cases
-(C1 to C3), each with the fix taken, the bench that covers it and its result
-today. Results are from ``signoff run signoff/kosa_rms.toml`` on
-the schematics (no block is drawn yet), at the corners typ, slow_cold and
-fast_hot, unless a single corner is named.
+The first table lists the faults found in the plan (R1 to R8), three later
+cases (C1 to C3) and the review of the first working converter (L1 to L8),
+each with the fix taken, the bench that covers it and its result today. The
+second lists the review of the offset calibration added for L1 (A1 to A5),
+which was made by reading the change and running the logic on a behavioural
+model and a few DC decks, and the third our own findings. Results are from
+``signoff run`` on every configuration in ``signoff/``, at the corners typ,
+slow_cold and fast_hot, with kosa_sqdiv, kosa_lpf and kosa_trim simulated as
+their extracted layouts and every other block as its schematic, unless a
+single corner or another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -20,69 +25,155 @@ fast_hot, unless a single corner is named.
    * - R1
      - 50 nA peak at 1 MHz: the class-AB input node loses a quarter of the current into the 1 pF source, and a faster amplifier breaks the margin at +-200 nA.
      - high
-     - Class-A regulated common-gate input at 300 nA (input impedance 1/(gm (1 + A))), class-AB split on a small internal node Z with its own amplifier.
+     - Class-A regulated common-gate input at 300 nA, class-AB split on a small internal node Z with its own amplifier.
      - rectifier.ms_ratio_50n_1m, stability.pm_deg, accuracy.err_1m_pct
-     - Met on the schematic. Rectifier alone 0.944 to 0.959 of ideal mean square at 50 nA and 1 MHz, margin 73 to 78 degrees, converter error at 1 MHz 10.4 to 12.2 percent.
+     - Met. See the results table of the README for the 1 MHz error and the margins.
    * - R2
      - 20 nA peak at 100 kHz: halves matched by area are too slow, halves sized for speed mismatch by 5 to 8 percent.
      - high
-     - Chopped calibration through a large DC-only inverting mirror in kosa_cal_switch; signal mirrors sized for speed.
-     - mismatch (10 seeds), accuracy at 20 nA, rectifier.half_mismatch_pct, switch.chop_ratio
-     - Met on the schematic. Mismatch error after trim at most 4.6 percent over 10 seeds, error at 100 kHz at most 2.65 percent at every corner, half gains within 0.94 percent, chop ratio within 0.25 percent.
+     - Chopped calibration through a large DC-only inverting mirror; signal mirrors sized for speed.
+     - mismatch (10 seeds), rectifier.half_mismatch_pct, switch.chop_ratio
+     - Met for the gain. The half mismatch now also enters the offset estimate (N6).
    * - R3
      - slow_cold at +200 nA: body effect and the amplifier's swing leave no headroom.
      - high
-     - Headroom judged in the circuit. The squarer keeps Mc and Md at equal VDS by common-gate cascodes, so they may sit below 4 UT.
+     - Headroom judged in the circuit at the real source and bulk voltages.
      - headroom.vds_margin_mv, headroom.amp_rail_mv, headroom.loop_law_pct
-     - Open (listed). Drain margin -13 mV at slow_cold (Mb in the squarer), amplifier 36 mV from VDD at fast_hot, loop law 0.78 to 1.95 percent.
+     - Open (listed), see L4 and L7.
    * - R4
      - The search truncates, so quantisation costs a whole step.
      - medium
      - Comparator reference half a step high (100.5 nA).
-     - trip.trip_err_pct (ideal +0.5)
-     - Met. Trip over delivered output +0.38 to +0.56 percent.
+     - trip.trip_err_pct (ideal +0.5); planted fault no_half_step
+     - Met at every corner; the fault that drops the half step is caught by trip_offset.
    * - R5
      - Untrimmed gain 0.86 saturates the code silently.
      - medium
      - Nominal untrimmed gain aimed at 1.00 to 1.04, LIMIT raised when a search saturates.
-     - mismatch.err_untrimmed_pct and code; logic bench (gains 0.86 and 1.20) not built yet
-     - Partly covered. Untrimmed error 0.36 to 14.4 percent and codes 5 to 23 over 10 seeds. The logic bench is pending.
+     - mismatch.err_untrimmed_pct, mismatch.limit; logic bench not built yet
+     - Partly covered. LIMIT is now also raised by the offset pass (A2); the logic bench is pending.
    * - R6
      - fast_hot, 20 nA peak: off devices on OUT and VCP leak 0.2 to 0.5 nA.
      - medium
-     - Reverse VGS on off switches (CN clamped to VDD, PMOS injector switches with gates at VDD), gated injector sink.
-     - leakage.leak_out_code0_pa, leak_out_code31_pa, vcp_leak_pa, switch.leak_x_pa
-     - Open (listed). Into X 14 pA at fast_hot. Into OUT with every output unit off 579 and 780 pA at fast_hot, which is the units' own current at VSG = 0. 71 pA net into VCP.
+     - Reverse VGS on off switches, PMOS injector switches.
+     - leakage rows (redefined by L2), switch.leak_x_pa
+     - Switch leakage into OUT and X met; leak_vcp open (listed).
    * - R7
      - fast_hot: the reference copy compares at the inverter trip point, not at the OUT voltage.
      - medium
-     - Cascoded reference copy, long-L trim units, first inverter tripping near 0.6 V.
+     - Cascoded reference copy, long-L trim units.
      - trip.trip_err_pct, startup.final_err_pct
-     - Met. Trip within the budget at every corner, start-up final error at most 1.12 percent.
+     - Met.
    * - R8
      - Breaking the loop at a high-impedance node reads the margin optimistic.
      - medium
-     - Tian's two-injection method with the loop closed, across a link between the amplifier output and the common-gate gate.
-     - stability.pm_deg; the cross-check against a closed-loop 2 nA step is not built yet
-     - Margin met (73 degrees worst). The step cross-check is pending.
+     - Tian's two-injection method with the loop closed.
+     - stability.pm_deg; the 2 nA step cross-check is not built yet
+     - Margin met; the step cross-check is listed.
    * - C1
-     - Chopped calibration trims one half, because the loop settles within each 62.5 us chop phase and every COMP sample falls in the same phase.
+     - Chopped calibration trims one half.
      - high
-     - kosa_cal runs two interleaved searches, six periods of each polarity per bit with its own trial code and COMP sample, and loads the rounded mean.
-     - mismatch (10 seeds), accuracy
-     - Fixed. Mismatch error after trim at most 4.6 percent. Four of ten seeds saturated one search (N3).
+     - Two interleaved searches, one for each polarity.
+     - mismatch, accuracy
+     - Fixed, kept in the new sequence.
    * - C2
-     - The class-AB input alone loses about half the signal at 1 MHz, and more gain breaks the power row.
+     - The class-AB input alone loses about half the signal at 1 MHz.
      - high
-     - Class-A regulated common-gate input as the baseline (as R1).
+     - Class-A regulated common-gate input as the baseline.
      - rectifier.ms_ratio_50n_1m, accuracy.err_1m_pct, power.power_uw
-     - Fixed, as R1. Power 3.75 uW at typical.
+     - Fixed, as R1.
    * - C3
-     - The error rows could pass on schematics although they are stated on the extracted core.
+     - The error rows could pass on schematics.
      - medium
-     - The accuracy run reports how many of the drawn blocks (kosa_sqdiv, kosa_lpf, kosa_trim) it simulated as extracted netlists, and the row accuracy_extracted needs all three.
+     - accuracy.drawn_extracted counts the drawn blocks simulated as extracted netlists.
      - accuracy.drawn_extracted
-     - Not built yet (listed). No block is drawn, so the row reads 0 of 3 and stays on the pending list.
+     - Met: 3 of 3 in every accuracy run.
+   * - L1
+     - Mismatch at 20 nA peak: an input offset of up to 14 nA at Z reads 8 to 41 percent high in 7 of 10 seeds, and splits the two searches (LIMIT in 4 of 10).
+     - high
+     - Offset trim kosa_ztrim at X (-16 to +15 nA, 1 nA steps on a private bias line), set by kosa_cal from the difference of the two polarities' codes, first by a coarse pass and then by the fine one.
+     - mismatch at 20, 50 and 100 nA peak (rows mismatch_20n, mismatch_50n, mismatch_limit, error_mismatch)
+     - Partly met, listed. After trim the worst seed reads 7.4 percent at 20 nA (one of ten over 6 percent), 2.6 percent at 50 nA and 1.2 percent at 100 nA; LIMIT in 2 of 10. Three attempts in the design notes.
+   * - L2
+     - The leakage rows measured the output units' own current at VSG = 0 (579 pA at code 0, fast_hot).
+     - medium
+     - The rows subtract the units' own current, taken from a 100-unit replica on nominal devices, and keep 50 pA.
+     - leakage.leak_out_code0_pa, leakage.leak_out_code31_pa
+     - Met at every corner (a few pA).
+   * - L3
+     - The IIN park only sources current, so V(IIN) reached 4.05 V during calibration, and X sat at 0.77 V for 20 us at the fall of CAL.
+     - high
+     - IIN is parked on a copy of the input stage (common-gate device on the rectifier's gate, 300 nA sink switched by CAL), which sinks and sources near VX.
+     - startup.iin_rail_mv, startup_sine (200 nA peak, 50 kHz through calibration)
+     - Met. V(IIN) stays inside the rails at every corner, and the calibration with the sine on the electrode ends within a fraction of a percent of the true RMS.
+   * - L4
+     - Above about +100 nA the positive follower loses its drain voltage (S below Z), and the follower-gate amplifier drives VGN to the rail; at slow_cold Z - P is 4 mV at -200 nA.
+     - high
+     - S - Z and Z - P added to the headroom bench. Three changes were simulated and none kept (design notes).
+     - headroom.vds_margin_mv, headroom.amp_rail_mv, loops.no_loop_gain
+     - Open, listed. The follower loop has no loop gain at +200 nA at typ and at +-200 nA at the other corners.
+   * - L5
+     - The comparator starts each trial at the rail left by the previous one and can't decide half a step within the trial.
+     - high
+     - CN is shorted to the first inverter's output for the first half of every calibration period (EQ from kosa_cal).
+     - decide.decide_wrong (3 percent over, then 0.3 percent under the trip, and back, read one period after the change); planted fault swapped_equaliser
+     - Met at every corner, and the swapped equaliser is caught.
+   * - L6
+     - The loaded code is rounded twice and lies -0.5 to +1 LSB from the ideal mean.
+     - medium
+     - Not fixed yet: it needs one more comparison at the candidate code inside the 84 periods.
+     - logic bench around the model (not built yet)
+     - Open, listed.
+   * - L7
+     - The squarer's cascode diode Mcc is not saturated at small currents, so its gain depends on level.
+     - medium
+     - Cascodes widened to 12 um (two 6 um halves), which mostly undid the loss from the common-centroid split; Mcc still runs near 1.4 UT at fast_hot.
+     - headroom.loop_law_pct at 14, 100 and 300 nA; kosa_sqdiv's own row sqdiv_law at 20, 100 and 200 nA
+     - Open, listed with its figures.
+   * - L8
+     - The follower-gate amplifier loop and the node-B loop had no margin run, and kosa_rect held a 1 ohm ideal resistor.
+     - medium
+     - Rg removed; GA and G, VGA and VGN, NFB and NG are port pairs that kosa_core joins. The node-B loop got a 20 fF Miller capacitor after its first run showed about 5 degrees.
+     - stability.pm_deg, loops.pm_follower_deg, loops.pm_nodeb_deg, loops.no_loop_gain
+     - Input loop and node-B loop met at every corner; the follower loop is met where it has loop gain (see L4). The closed-loop step cross-check is listed.
+
+Review of the offset calibration
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Result today
+   * - A1
+     - The first offset trim, on Z with its units on VBP, stepped 0.8 nA at slow_cold and 1.6 nA at fast_hot, so the fine pass over-corrected by up to 3.6 nA.
+     - medium
+     - The units have a private line, one reference unit into a 100-finger diode of the unit.
+     - 0.98 to 1.00 nA a step at every corner (DC deck of the cell).
+   * - A2
+     - Where the untrimmed gain sits near the edge of the output trim range (0.87 or 1.19), a coarse code clips, the offset estimate is short, and LIMIT rises.
+     - medium
+     - Not fixed. An estimate from the unclipped polarity alone was suggested.
+     - LIMIT in 2 of 10 mismatch seeds (one at code 2), listed.
+   * - A3
+     - The loaded code is still rounded twice (as L6), and any offset left after the coarse pass splits the codes more often.
+     - medium
+     - As L6.
+     - Open, listed.
+   * - A4
+     - An idle NMOS copy in the trim pulled 0.85 nA from the input at fast_hot, which drifts with temperature after calibration.
+     - low
+     - Offset-binary code with an always-on pull of 14 units, so no NMOS copy is idle.
+     - Mid code adds -0.25 nA at typ, +0.02 nA at slow_cold and -0.76 nA at fast_hot.
+   * - A5
+     - With 1-period decisions the comparator, starting from the rail, can't resolve a small residual.
+     - low to medium
+     - The equaliser of L5.
+     - decide bench met at every corner.
 
 Findings of our own
 -------------------
@@ -97,21 +188,33 @@ Findings of our own
      - Result today
    * - N1
      - NMOS weak-inversion DIBL of 26 to 60 percent per volt makes every plain NMOS mirror inaccurate.
-     - bias copies, loop DC gain (headroom.loop_law_pct)
-     - Precision copies are cascoded pairs. Loop law 0.78 to 1.95 percent from 100 to 300 nA (pending).
+     - bias copies, headroom.loop_law_pct
+     - Precision copies are cascoded pairs.
    * - N2
-     - The squarer read 1.5 to 2 percent low for a sine against DC of the same RMS, because the NMOS pair's exponent falls faster with inversion level than the PMOS pair's.
+     - The squarer read 1.5 to 2 percent low for a sine, because the two pairs' exponents fall differently with inversion level.
      - accuracy at 50 to 200 nA
-     - Fixed by running the PMOS pair near one square. Sine errors at typical are now within 1 percent from 50 to 200 nA.
-   * - N3
-     - Under mismatch the class-A bias subtraction at Z leaves an offset of several nA, so the two chopped searches differ and one can saturate (LIMIT in 4 of 10 seeds), which biases the mean code.
-     - mismatch (code and limit per sample)
-     - Open, the error row still holds. A DC-only bias path into D cut the offset to 1.6 nA sigma but cost accuracy elsewhere (design notes), so it was not taken.
+     - Fixed by running the PMOS pair near one square.
    * - N4
-     - With no input the start-up sense node sits mid-rail, and the injector's gate switches loaded VBN, the line that also sets the comparator reference.
+     - The start-up injector's gate switches loaded VBN.
      - accuracy, startup (fast_hot)
-     - Fixed. The sink stays on VBN. The start-up error at fast_hot fell from 3.1 to 1.0 percent.
+     - Fixed.
    * - N5
-     - The Iout return mirror of the squarer (4 um2 NMOS) put about 4 percent sigma on the untrimmed gain.
+     - The Iout return mirror of the squarer put about 4 percent sigma on the untrimmed gain.
      - mismatch.err_untrimmed_pct
-     - Fixed by 64 um2 devices. Worst untrimmed error 14.4 percent, worst trimmed 4.6 percent.
+     - Fixed by 64 um2 devices.
+   * - N6
+     - The difference of the two polarities' codes holds the rectifier's half-gain mismatch as well as the offset, and one amplitude can't tell them apart. A seed with 8 percent between the halves and 10 nA of offset came out 4.6 nA over-corrected and read low at 20 nA.
+     - mismatch at 20 nA
+     - Open, part of L1. The halves are set by the negative half's NMOS mirror.
+   * - N7
+     - Extra gate area on the rectifier's VBP line slows its input amplifier (47 um2 cost 2.5 percent of mean square at 50 nA and 1 MHz).
+     - rectifier.ms_ratio_50n_1m
+     - The offset trim has its own bias line.
+   * - N8
+     - The node-B regulation loop of the squarer had about 5 degrees of margin.
+     - loops.pm_nodeb_deg
+     - Fixed by a 20 fF Miller capacitor.
+   * - N9
+     - At -2 nA and slow_cold the DC solver finds a second operating point with X at 0.09 V and no output.
+     - headroom sweep in 2 nA steps
+     - Not understood yet; the 10 nA sweep and the sine benches don't meet it (design notes).

@@ -8,77 +8,91 @@ transistor-level IP on IHP SG13G2 (sg13_lv MOS, cap_cmim), running from 1.2 V
 
 The core is an up-down MOS translinear loop in weak inversion that computes
 Iout = <r^2 / Iout> implicitly, followed by a log-domain filter whose time
-constant follows the output. A 5-bit output trim is set once after reset by a
-SystemVerilog successive-approximation search against a 100 nA reference, with
-the calibration current chopped so that both rectifier halves are trimmed.
+constant follows the output. After reset a SystemVerilog calibration sets a
+5-bit output trim against a 100 nA reference and a 5-bit input offset trim,
+with the calibration current chopped so that both rectifier halves are
+trimmed. The squarer, the filter device and the trim mirror are drawn, and
+every converter bench simulates them as their extracted layouts.
 
 ```
-              +------------- kosa_cal_switch --------------+
- IIN  o-------+-- S_in -------+                            |
- ICAL o-------+-- direct or --+--> X: kosa_rect --r--> GN: kosa_sqdiv --Isq--> VCP: kosa_lpf + kosa_lpf_cap
-              |   inverted    |   (class-A input,         (Isq = r^2/Iout)  ^        (log device, start-up)
-              |   (chopped)   |    class-AB split)                          |  Iout copy    |
- IREF o--> kosa_bias (VBN, VBP, cascode line)                               +---------------+
-                                                                                            |
-                                              kosa_trim (84 + 1..16 units on VCP) --TO--+--> S_out --> OUT
-                                                                                        +--> S_cmp --> CN: kosa_comp --> COMP
- CLK, RST_N o--> kosa_cal (SystemVerilog SAR) --> TRIM[4:0], CAL, CHOP, DONE, LIMIT
+                +------------- kosa_cal_switch (IIN park, ICAL chop) ------------+
+ IIN  o---------+-- S_in --+                                                     |
+ ICAL o---------+----------+--> X: kosa_rect --r--> GN: kosa_sqdiv --Isq--> VCP: kosa_lpf + kosa_lpf_cap
+                           ^   (class-A input,      (Isq = r^2/Iout)  ^          (log device, copies, start-up)
+          kosa_ztrim ------+    class-AB split)                       +-- IFB ---------+
+          (offset, O[4:0])                                                             |
+ IREF o--> kosa_bias (VBN, VBP, cascode line)            kosa_trim (84 + 1..16 units on VCP) --TO--+--> S_out --> OUT
+                                                                                                  +--> S_cmp --> kosa_comp --> COMP
+ CLK, RST_N o--> kosa_cal (SystemVerilog) --> TRIM[4:0], OFFSET[4:0], CAL, CHOP, EQ, DONE, LIMIT
 ```
 
 ## Results
 
-All figures below come from `signoff run signoff/kosa_rms.toml` on the
-schematics with estimated wire loads (no block is drawn yet), and none is
-from the model, which is not built yet. Corners: typ (tt, 1.2 V, 27 C),
-slow_cold (ss, 1.08 V, 0 C), fast_hot (ff, 1.32 V, 70 C). The worst corner is
-given where the row holds at every corner.
+Every figure below comes from `signoff run` on the configurations in
+`signoff/`, run whole by `.ci/run` from a clean clone. kosa_sqdiv, kosa_lpf and
+kosa_trim are simulated as their extracted layouts (Magic, capacitance only) in
+every converter bench; every other block is its schematic with estimated wire
+loads. Nothing comes from a model, which is not built yet. Corners: typ (tt,
+1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), fast_hot (ff, 1.32 V, 70 C). The
+worst corner is given where a row holds at every corner.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| error_100k_typ: error after trim, 100 kHz, 20 to 200 nA peak | at most 4 % | 2.38 % | typ | met on the schematic |
-| error_100k: the same at every corner | at most 6 % | 2.65 % | worst at fast_hot (1.53 to 2.65 %) | met on the schematic, not yet extracted |
-| error_1m: error after trim, 1 MHz, 50 nA peak | at most 15 % | 12.2 % | worst at slow_cold (10.4 to 12.2 %) | met on the schematic, not yet extracted |
-| error_100k_stretch: 4 % at every corner (stretch) | at most 4 % | 2.65 % | worst at fast_hot | met, gates nothing |
-| error_2m_stretch: 2 MHz, 100 nA peak (stretch) | at most 15 % | 22.9 % | worst at slow_cold | missed, gates nothing |
-| ripple_50k: 50 kHz, 200 nA peak | at most 10 % | 6.11 % | worst at typ | met |
-| startup_leave: reset to 10 nA from a zero filter | at most 3000 us | 14.9 us | worst at slow_cold | met |
-| startup_final: 100 nA DC, 2.95 to 3 ms | at most 3 % | 1.12 % | worst at typ | met |
-| error_mismatch: 100 nA peak, 10 fixed seeds | at most 6 % | 4.61 % | typ, sample 10 | met |
-| error_untrimmed: the same before trim (stretch) | none | 0.36 to 14.4 % | typ, 10 seeds | reported |
-| power: 200 nA peak, comparator gated, logic idle | at most 8 uW | 3.75 uW | typ | met |
-| rect_phase_margin: Tian's method at 0 and +-200 nA | at least 45 deg | 73.2 deg | worst at fast_hot | met |
-| model_agreement, logic_bench, logic_reset, flow_violations, flow_slack | | not built | | pending |
-| rect_ms_50n_1m: rectifier mean square over ideal, 50 nA at 1 MHz | at least 0.85 | 0.944 | worst at typ | met |
-| rect_ms_20n_100k: the same, 20 nA at 100 kHz | 0.98 to 1.02 | 1.085 | fast_hot (0.995 to 1.011 elsewhere) | pending |
-| rect_half_mismatch | at most 2 % | 0.94 % | worst at typ | met |
-| trip_offset: trip over delivered output, less one | 0.2 to 0.8 % | 0.38 to 0.56 % | all corners | met |
-| trim steps, codes 0 to 31 | 0.8 to 1.2 % | 0.997 to 1.001 % | all corners | met |
-| chop_ratio | 0.995 to 1.005 | 0.9988 to 1.0025 | all corners | met |
-| headroom_vds, headroom_amp_rail, loop_law | 0 mV, 100 mV, 0.8 % | -13 mV, 36 mV, 1.95 % | worst corners | pending |
+| error_100k_typ: error after trim, 100 kHz, 20 to 200 nA peak | at most 4 % | 3.44 % | typ | met, drawn blocks extracted |
+| error_100k: the same at every corner | at most 6 % | 3.45 % | slow_cold | met, drawn blocks extracted |
+| error_1m: error after trim, 1 MHz, 50 nA peak | at most 15 % | 14.1 % | slow_cold | met, drawn blocks extracted |
+| error_100k_stretch: 4 % at every corner (stretch) | at most 4 % | 3.45 % | slow_cold | met, gates nothing |
+| error_2m_stretch: 2 MHz, 100 nA peak (stretch) | at most 15 % | 24.1 % | slow_cold | missed, gates nothing |
+| ripple_50k: 50 kHz, 200 nA peak | at most 10 % | 6.05 % | typ | met |
+| startup_leave: reset to 10 nA from a zero filter | at most 3000 us | 14.9 us | slow_cold | met |
+| startup_final: 100 nA DC, 2.95 to 3 ms | at most 3 % | 1.92 % | fast_hot | met |
+| error_mismatch: 100 nA peak, 10 fixed seeds | at most 6 % | see the pending list | typ | |
+| mismatch_20n, mismatch_50n: the same seeds at 20 and 50 nA peak | at most 6 % | see the pending list | typ | |
+| mismatch_limit: LIMIT raised in a seed | none | see the pending list | typ | |
+| power: 200 nA peak, comparator gated, logic idle | at most 8 uW | 3.92 uW | typ | met |
+| rect_phase_margin: input loop, Tian's method at 0 and +-200 nA | at least 45 deg | 73.2 deg | fast_hot | met |
+| follower_phase_margin, nodeb_phase_margin | at least 45 deg | 83.8 deg, 63.8 deg | slow_cold, typ | met where the loop has gain |
+| loops_gain: bias points with no loop gain | 0 | 2 | slow_cold, fast_hot | pending (follower amplifier at its rail at +-200 nA) |
+| decide_wrong: comparator decisions one period after a change | 0 | 0 | all corners | met |
+| trip_offset: delivered output at the trip over 100 nA, less one | 0.2 to 0.8 % | 0.36 to 0.51 % | all corners | met |
+| trim steps, codes 0 to 31 | 0.8 to 1.2 % | 0.997 to 1.001 % | all corners | met, trim extracted |
+| iin_park_rail, iin_park_rail_sine: V(IIN) inside the rails while parked | at least 0 mV | 113 mV, 37 mV | slow_cold, typ | met |
+| startup_sine_err: calibration with a 200 nA, 50 kHz sine on the electrode | at most 6 % | 0.68 % | fast_hot | met |
+| leak_out_code0, leak_out_code31: switch leakage into OUT | at most 50 pA | 20 pA, 35 pA | fast_hot | met |
 | leak_x | at most 50 pA | 14 pA | fast_hot | met |
-| leak_out_code0, leak_out_code31, leak_vcp | at most 50 pA | 579, 780, 71 pA | fast_hot | pending |
-| accuracy_extracted: drawn blocks simulated as extracted | 3 | 0 | every corner | pending |
+| accuracy_extracted: drawn blocks simulated as extracted | 3 | 3 | every corner | met |
+| kosa_trim trim_block_step (block alone, extracted) | 0.8 to 1.2 % | 0.997 to 1.001 % | all corners | met, DRC and LVS clean |
+| kosa_sqdiv sqdiv_law (block alone, extracted) | at most 0.8 % | 1.75 % | fast_hot | pending, DRC and LVS clean |
+| kosa_lpf lpf_copy_ratio (block alone, extracted) | at most 1 % | 2.02 % | fast_hot | pending, DRC and LVS clean |
+| headroom_vds, headroom_amp_rail, loop_law, rect_ms_20n_100k, leak_vcp | | | | pending, figures in the pending list |
+| model_agreement, logic_bench, logic_reset, flow_violations, flow_slack | | not built | | pending |
 
 The open rows and parts, with their best figures, are in `signoff/pending`,
-which CI prints.
+which CI prints. Each design failure met on the way is a short note in
+`doc/design_notes.rst`, and the review table with the test of each finding is
+`doc/design_review.rst`. The crossings of the corner ranges are recorded in
+`doc/crossings.rst`.
 
 ## Using it
 
 Two commands do all of the set-up and work on a fresh machine:
 
 ```
-make converter   # calibration, then a 100 nA peak 100 kHz sine at typical: code, true RMS, output, error
-make test        # measurement tests, then signoff run on every configuration in signoff/
+make converter   # layouts, calibration, then a 100 nA peak 100 kHz sine at typical: code, true RMS, output, error
+make test        # measurement tests, own rule check of the layouts, then signoff run on every configuration in signoff/
 ```
 
 `.ci/run` installs what the project uses and calls `make test`.
 
-The project needs the machine's sign-off command, `signoff` (see `signoff help`),
-together with ngspice 45 with d_cosim, Icarus Verilog and the IHP SG13G2 kit under
-`PDK_ROOT`. `signoff` is the project's sign-off: only a `SIGNOFF PASS` verdict is
-signed off. `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`. While designing, one bench at one corner is run with
-`make sim BENCH=ripple CORNER=slow_cold`.
+The project needs the machine's sign-off command, `signoff` (see `signoff
+help`), together with ngspice 45 with d_cosim, Icarus Verilog, KLayout with
+its Python module, and the IHP SG13G2 kit under `PDK_ROOT`. `signoff` is the
+project's sign-off: only a `SIGNOFF PASS` verdict is signed off. `SIGNOFF OPEN`
+means that everything that failed is listed in `signoff/pending`. While
+designing, one bench at one corner is run with `make sim BENCH=ripple
+CORNER=slow_cold`. `make layout` draws the three blocks into `build/gds/`,
+`make rules` measures LU.b and the wide-metal spacing on them, and `make
+crossings` runs each block's shortest bench at the crossings of the ranges.
 
 ## Ports of kosa_core
 
@@ -89,16 +103,32 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 | ICAL | in, current | 0.35 to 0.6 V | 100 nA DC calibration current into the pin |
 | IREF | in, current | about 0.4 V | 100 nA bias and comparator reference into the pin |
 | OUT | out, current | 0.1 V to VDD - 0.35 V | RMS output, sourced |
-| T0 to T4, CAL, CHOP | in, logic | CMOS | from kosa_cal through kit buffers |
+| T0 to T4 | in, logic | CMOS | output trim, 84 + code percent of Iout |
+| O0 to O4 | in, logic | CMOS | input offset trim, (code - 16) nA into X |
+| CAL, CHOP, EQ | in, logic | CMOS | calibration mode, chopping polarity, comparator equaliser |
 | COMP | out, logic | CMOS | 1 when the trimmed output exceeds the reference |
 
-kosa_cal holds TRIM = 16 during reset. After reset it waits 24 clock periods
-(32 kHz) for the loop to start, then tests bits 4 to 0 with 12 periods each. In
-every bit the first 6 periods chop one way and try the positive search's code,
-the last 6 chop the other way and try the negative search's code, and COMP is
-sampled through two flops at the end of each half. At period 84 (2.625 ms) CAL
-falls, TRIM takes the rounded mean of the two codes, DONE rises, and LIMIT rises
-if either search saturated.
+The logic inputs come from kosa_cal through kit buffers (sg13g2_buf_1).
+
+## Calibration sequence
+
+kosa_cal holds TRIM = 16 and the offset trim at mid code during reset. CAL
+rises at the first clock edge after reset, and all times below count in
+periods of the 32 kHz clock from there.
+
+| Periods | What happens |
+|---|---|
+| 0 to 3 | the loop starts, CHOP toggles every two periods |
+| 4 to 13 | coarse pass, CHOP low: bits 4 to 1 of the positive polarity's code, 3 periods for the first trial and 2 for the others |
+| 14 to 23 | the same for the negative polarity, CHOP high |
+| 24 | the offset trim takes half the difference of the two coarse codes (one code is about one nA at 100 nA) |
+| 24 to 83 | fine pass, bits 4 to 0 with 12 periods each: 6 periods of each polarity, each with its own trial code |
+| 84 (2.625 ms) | CAL falls, TRIM takes the rounded mean of the two fine codes, the offset trim adds half their remaining difference, DONE rises, and LIMIT rises if a fine code ends at 0 or 31 or the offset trim saturates |
+
+During calibration EQ is high for the first half of every period, which shorts
+the comparator's input node to its first inverter's output, so that every trial
+starts from the trip point. COMP passes one flop and is taken into the search
+registers at the next rising edge. After DONE nothing toggles.
 
 ## Layout of the repository
 
@@ -106,8 +136,11 @@ if either search saturated.
 |---|---|
 | cells/ | one SPICE subcircuit a block, and kosa_core, which the benches include |
 | rtl/ | kosa_cal.sv |
-| benches/ | ngspice decks and the command benches (accuracy, mismatch), with their includes |
+| layout/ | kosa_layout.py, which draws kosa_sqdiv, kosa_lpf and kosa_trim from the kit's PCells, and rules.py, the own LU.b and wide-metal spacing check |
+| benches/ | ngspice decks and the command benches (accuracy, mismatch), with their includes, and the crossings configuration |
 | measure/ | waveform measurements used by the command benches (true RMS, mean, ripple, phase margin) |
-| tests/ | tests of the measurement code |
-| signoff/ | the locked limits, the project configuration and the pending list |
-| doc/ | design review table and design notes |
+| tests/ | tests of the measurement code and of the rule check, and the planted faults |
+| signoff/ | the locked limits, the configuration of the converter and of each drawn block, and the pending list |
+| doc/ | design review table, design notes, crossings and pictures of the drawn blocks |
+
+![kosa_trim](doc/kosa_trim_layout.png) ![kosa_sqdiv](doc/kosa_sqdiv_layout.png) ![kosa_lpf](doc/kosa_lpf_layout.png)
