@@ -71,7 +71,9 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def deck(title, body, control, options="method=gear reltol=1e-4", logic=True):
+# gmin below the default of 1e-12 because one mismatch seed stopped at the fall
+# of CAL with a time step too small.
+def deck(title, body, control, options="method=gear reltol=1e-4 gmin=1e-13", logic=True):
     env = environment()
     wrapper = inline(ROOT / "benches/include/kosa_cal_cosim.spice")
     if not logic:

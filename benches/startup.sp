@@ -35,6 +35,10 @@ Vpd PD 0 0.6
 
 * zero filter state
 .ic v(xdut.vcp)={vdd}
+
+* as in the command benches' calibration sessions, which stopped with a time step
+* too small in one mismatch seed under the default gmin
+.option gmin=1e-13
 .control
 save i(vload) i(vprobe) v(iin) v(vdd) v(cal)
 tran 200n 3m

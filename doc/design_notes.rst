@@ -288,3 +288,7 @@ With the larger negative-half mirror, the start-up run with a 200 nA peak,
 50 kHz sine on the electrode stopped at 0.76 ms at slow_cold with a time step
 too small. Holding the maximum step to 100 ns (from 200 ns) lets it run to the
 end, as does gmin = 1e-13; the first is used.
+
+The same happened in one mismatch seed at the fall of CAL (2.635 ms). There
+gmin = 1e-13 (from the default 1e-12) lets the calibration finish, and the
+command benches' sessions and the start-up run use it.
