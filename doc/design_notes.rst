@@ -292,3 +292,17 @@ end, as does gmin = 1e-13; the first is used.
 The same happened in one mismatch seed at the fall of CAL (2.635 ms). There
 gmin = 1e-13 (from the default 1e-12) lets the calibration finish, and the
 command benches' sessions and the start-up run use it.
+
+With these, the CI run gives a worst seed of 5.66 percent at 20 nA, 2.44
+percent at 50 nA and 1.33 percent at 100 nA after trim, and no seed raises
+LIMIT.
+
+DC operating points on the transient fallback
+---------------------------------------------
+
+In the CI run, signoff notes that the headroom, decision, trip and switch
+benches reached an operating point only through ngspice's transient fallback.
+The comparator's input node and the class-AB split node are high-impedance
+nodes, and the second operating point near zero input (above) is one symptom.
+The decision and trip-offset figures are taken from transients for that
+reason; the headroom figures are DC and are read with this caution.

@@ -45,7 +45,7 @@ single corner or another run is named.
      - medium
      - Comparator reference half a step high (100.5 nA).
      - trip.trip_err_pct (ideal +0.5); planted fault no_half_step
-     - Met at every corner; the fault that drops the half step is caught by trip_offset.
+     - Met at every corner (0.36 to 0.51 percent); the planted fault that drops the half step is caught (-0.10 to 0.05 percent). At the ff_low crossing it reads 0.09 percent (listed).
    * - R5
      - Untrimmed gain 0.86 saturates the code silently.
      - medium
@@ -93,19 +93,19 @@ single corner or another run is named.
      - high
      - Offset trim kosa_ztrim at X (-16 to +15 nA, 1 nA steps on a private bias line), set by kosa_cal from the difference of the two polarities' codes, first by a coarse pass and then by the fine one.
      - mismatch at 20, 50 and 100 nA peak (rows mismatch_20n, mismatch_50n, mismatch_limit, error_mismatch)
-     - Partly met, listed. After trim the worst seed reads 7.4 percent at 20 nA (one of ten over 6 percent), 2.6 percent at 50 nA and 1.2 percent at 100 nA; LIMIT in 2 of 10. Three attempts in the design notes.
+     - Met. After trim the worst of the ten seeds reads 5.66 percent at 20 nA, 2.44 percent at 50 nA and 1.33 percent at 100 nA, and no seed raises LIMIT. It took three attempts (design notes); the last one halved the half-gain mismatch (N6).
    * - L2
      - The leakage rows measured the output units' own current at VSG = 0 (579 pA at code 0, fast_hot).
      - medium
      - The rows subtract the units' own current, taken from a 100-unit replica on nominal devices, and keep 50 pA.
      - leakage.leak_out_code0_pa, leakage.leak_out_code31_pa
-     - Met at every corner (a few pA).
+     - Met at every corner, at most 20 pA at code 0 and 35 pA at code 31 (fast_hot, trim extracted).
    * - L3
      - The IIN park only sources current, so V(IIN) reached 4.05 V during calibration, and X sat at 0.77 V for 20 us at the fall of CAL.
      - high
      - IIN is parked on a copy of the input stage (common-gate device on the rectifier's gate, 300 nA sink switched by CAL), which sinks and sources near VX.
      - startup.iin_rail_mv, startup_sine (200 nA peak, 50 kHz through calibration)
-     - Met. V(IIN) stays inside the rails at every corner, and the calibration with the sine on the electrode ends within a fraction of a percent of the true RMS.
+     - Met with 100 nA DC (V(IIN) at least 113 mV from a rail). With the sine, V(IIN) dips 15 mV below VSS at slow_cold 7 us after CAL rises, before the park settles (listed); the output after that calibration is within 0.7 percent of the true RMS at every corner.
    * - L4
      - Above about +100 nA the positive follower loses its drain voltage (S below Z), and the follower-gate amplifier drives VGN to the rail; at slow_cold Z - P is 4 mV at -200 nA.
      - high
@@ -117,7 +117,7 @@ single corner or another run is named.
      - high
      - CN is shorted to the first inverter's output for the first half of every calibration period (EQ from kosa_cal).
      - decide.decide_wrong (3 percent over, then 0.3 percent under the trip, and back, read one period after the change); planted fault swapped_equaliser
-     - Met at every corner, and the swapped equaliser is caught.
+     - Met at every corner and at the three crossings, and the swapped equaliser is caught (decide_wrong 2 at every corner under the fault).
    * - L6
      - The loaded code is rounded twice and lies -0.5 to +1 LSB from the ideal mean.
      - medium
@@ -158,7 +158,7 @@ Review of the offset calibration
      - Where the untrimmed gain sits near the edge of the output trim range (0.87 or 1.19), a coarse code clips, the offset estimate is short, and LIMIT rises.
      - medium
      - Not fixed. An estimate from the unclipped polarity alone was suggested.
-     - LIMIT in 2 of 10 mismatch seeds (one at code 2), listed.
+     - No mismatch seed raises LIMIT since the negative-half mirror was enlarged, but the case at the range edge stands (listed).
    * - A3
      - The loaded code is still rounded twice (as L6), and any offset left after the coarse pass splits the codes more often.
      - medium
@@ -205,7 +205,7 @@ Findings of our own
    * - N6
      - The difference of the two polarities' codes holds the rectifier's half-gain mismatch as well as the offset, and one amplitude can't tell them apart. A seed with 8 percent between the halves and 10 nA of offset came out 4.6 nA over-corrected and read low at 20 nA.
      - mismatch at 20 nA
-     - Open, part of L1. The halves are set by the negative half's NMOS mirror.
+     - Reduced: the negative half's lower mirror pair went from 2 to 8 um2 a device, which halves its sigma. Still part of the 5.66 percent worst seed.
    * - N7
      - Extra gate area on the rectifier's VBP line slows its input amplifier (47 um2 cost 2.5 percent of mean square at 50 nA and 1 MHz).
      - rectifier.ms_ratio_50n_1m

@@ -1,0 +1,144 @@
+Crossings
+=========
+
+The sign-off corners are typ, slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff,
+1.32 V, 70 C). The specification's ranges also allow fast and hot at the low
+supply, and the passives against the MOS, so each block's shortest bench was
+run once at three more corners with ``make crossings``, which runs
+``signoff sim benches/crossings.toml BENCH --corner CORNER`` for every bench
+below. kosa_sqdiv, kosa_lpf and kosa_trim were simulated extracted, the other
+blocks as schematics. These runs are outside CI, and their figures are not
+judged by it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 30
+
+   * - Corner
+     - Process, supply, temperature
+     - Passives (resistors, capacitors)
+   * - ff_low
+     - ff, 1.08 V, 70 C
+     - bcs
+   * - ss_bcs
+     - ss, 1.08 V, 0 C
+     - bcs
+   * - ff_wcs
+     - ff, 1.32 V, 70 C
+     - wcs
+
+Every bench ran to the end at every crossing. The figures against the project's
+rows are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 14 14 22
+
+   * - Figure (row)
+     - Limit
+     - ff_low
+     - ss_bcs
+     - ff_wcs
+     - Against the sign-off corners
+   * - rectifier ms ratio, 20 nA at 100 kHz (rect_ms_20n_100k)
+     - 0.98 to 1.02
+     - 1.080
+     - 0.997
+     - 1.083
+     - misses hot, as at fast_hot (listed)
+   * - rectifier ms ratio, 50 nA at 1 MHz (rect_ms_50n_1m)
+     - at least 0.85
+     - 0.992
+     - 0.971
+     - 0.970
+     - met
+   * - input loop margin (rect_phase_margin)
+     - at least 45 deg
+     - 77.3
+     - 78.0
+     - 73.3
+     - met
+   * - drain margin (headroom_vds)
+     - at least 0 mV
+     - -95
+     - -281
+     - -90
+     - misses, as at every corner (listed)
+   * - amplifier swing (headroom_amp_rail)
+     - at least 100 mV
+     - 47
+     - 0.9
+     - 36
+     - misses (listed)
+   * - loop law (loop_law)
+     - at most 0.8 %
+     - 6.95
+     - 2.91
+     - 7.12
+     - misses (listed)
+   * - squarer law, block (sqdiv_law)
+     - at most 0.8 %
+     - 2.18
+     - 0.25
+     - 1.75
+     - misses hot (listed)
+   * - copy ratio, block (lpf_copy_ratio)
+     - at most 1 %
+     - 1.48
+     - 0.33
+     - 2.05
+     - misses hot (listed)
+   * - trim steps (trim_step_min, trim_step_max)
+     - 0.8 to 1.2 %
+     - 0.996 to 1.001
+     - 0.998 to 1.001
+     - 0.997 to 1.001
+     - met
+   * - trip offset (trip_offset)
+     - 0.2 to 0.8 %
+     - 0.09
+     - 0.45
+     - 0.36
+     - **misses at ff_low**, listed
+   * - wrong decisions (decide_wrong)
+     - 0
+     - 0
+     - 0
+     - 0
+     - met
+   * - leakage into X (leak_x)
+     - at most 50 pA
+     - 2.4
+     - 0.09
+     - 14.5
+     - met
+   * - chop ratio (chop_ratio)
+     - 0.995 to 1.005
+     - 1.0022
+     - 0.9988
+     - 1.0025
+     - met
+   * - switch leakage into OUT (leak_out_code0, leak_out_code31)
+     - at most 50 pA
+     - 14.5, 27.2
+     - 0.7, 1.3
+     - 19.6, 34.7
+     - met
+   * - net current into VCP (leak_vcp)
+     - at most 50 pA
+     - 90.9
+     - 28.7
+     - 40.6
+     - **misses at ff_low**, listed
+   * - ripple at 50 kHz, 200 nA (ripple_50k)
+     - at most 10 %
+     - 5.95
+     - 7.25
+     - 4.99
+     - met
+
+Two rows are missed at a crossing only, both at ff_low: the trip offset, where
+the half step over the delivered output shrinks to 0.09 percent, and the net
+current into VCP. Neither cause has been analysed yet. Both stand in ``signoff/pending`` with these figures. The
+stability of the follower and node-B loops, the start-up and the accuracy runs
+were not repeated at the crossings.
