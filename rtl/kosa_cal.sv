@@ -35,7 +35,7 @@ module kosa_cal (
     logic              sample;
     logic        [4:0] code_pos;
     logic        [4:0] code_neg;
-    logic        [4:0] neg_last;
+    logic        [4:0] neg_next;
     logic signed [6:0] difference;
     logic signed [6:0] offset_next;
     logic signed [4:0] offset_value;
@@ -78,11 +78,12 @@ module kosa_cal (
     // offset-binary trim of minus the estimate, code 16 adds nothing at X
     assign offset = 5'(5'sd16 - offset_value);
 
-    // one code of the positive search a nA at 100 nA, so half the difference is the offset
-    assign neg_last    = resolve(code_neg, 3'd0, sample);
-    assign difference  = 7'(signed'({2'b00, neg_last})) - 7'(signed'({2'b00, code_pos}));
+    // The negative search's code after its decision at this edge. One code is about a nA at
+    // 100 nA, so half the difference of the two codes is the offset.
+    assign neg_next    = resolve(code_neg, bit_index, sample);
+    assign difference  = 7'(signed'({2'b00, neg_next})) - 7'(signed'({2'b00, code_pos}));
     assign offset_next = 7'(offset_value) + ((difference + 7'sd1) >>> 1);
-    assign code_sum    = {1'b0, code_pos} + {1'b0, neg_last} + 6'd1;
+    assign code_sum    = {1'b0, code_pos} + {1'b0, neg_next} + 6'd1;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -113,16 +114,15 @@ module kosa_cal (
                         code_pos <= resolve(code_pos, bit_index, sample);
                         trim     <= (bit_index == 3'd1) ? code_neg : resolve(code_pos, bit_index, sample);
                     end else begin
-                        code_neg <= resolve(code_neg, bit_index, sample);
-                        trim     <= resolve(code_neg, bit_index, sample);
+                        code_neg <= neg_next;
+                        trim     <= neg_next;
                     end
                 end
                 if (coarse_step == COARSE - 1) chop <= 1'b1;
 
                 // Both coarse codes carry the same trial bit 0, so it drops out of the difference.
                 if (period == FINE - 1) begin
-                    offset_value <= 5'(((7'(signed'({2'b00, resolve(code_neg, bit_index, sample)}))
-                                        - 7'(signed'({2'b00, code_pos}))) >>> 1));
+                    offset_value <= 5'(difference >>> 1);
                     code_pos     <= 5'd16;
                     code_neg     <= 5'd16;
                     trim         <= 5'd16;
@@ -140,14 +140,14 @@ module kosa_cal (
                     trim      <= code_pos;
                     chop      <= 1'b0;
                     bit_index <= bit_index - 3'd1;
-                    code_neg  <= resolve(code_neg, bit_index, sample);
+                    code_neg  <= neg_next;
                 end
 
                 if (period == FINISH - 1) begin
                     trim         <= code_sum[5:1];
                     offset_value <= offset_next > 15 ? 5'sd15 : offset_next < -15 ? -5'sd15 : 5'(offset_next);
-                    limit        <= code_pos == 5'd0 || code_pos == 5'd31 || neg_last == 5'd0
-                                 || neg_last == 5'd31 || offset_next > 15 || offset_next < -15;
+                    limit        <= code_pos == 5'd0 || code_pos == 5'd31 || neg_next == 5'd0
+                                 || neg_next == 5'd31 || offset_next > 15 || offset_next < -15;
                     cal          <= 1'b0;
                     chop         <= 1'b0;
                     done         <= 1'b1;
