@@ -56,6 +56,15 @@ XMpq4 IP PG PQ2 VSS sg13_lv_nmos w=4u l=8u ng=2
 XMpq5 PQ3 VBN VSS VSS sg13_lv_nmos w=6u l=48u
 XMpq6 IP PG PQ3 VSS sg13_lv_nmos w=4u l=8u ng=2
 
+* park floor
+* After each fall of CHOP the floating ICAL pin has charged past X before DIR
+* closes, and its charge lifts X, so the loop pulls G down by about 0.6 V for
+* 2 us and XMpc lets go of IP. XMpl, on VBN at 160 times the reference W/L,
+* then holds IP about 60 mV above VSS at slow_cold against the sink and the
+* electrode, and carries nothing at the park's own level. Its gate draws
+* 60 to 80 pA from VDD into VBN at fast_hot.
+XMpl VDD VBN IP VSS sg13_lv_nmos w=20u l=1u
+
 * park sink gate, VCN during calibration, else VSS
 XMpgn VCN CAL PG VSS sg13_lv_nmos w=0.3u l=0.13u
 XMpgp VCN CALB PG VDD sg13_lv_pmos w=0.3u l=0.13u

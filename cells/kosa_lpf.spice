@@ -8,9 +8,13 @@ XMlog VCP VCP VDD VDD sg13_lv_pmos w=50u l=12u ng=100   $ unit of the trim mirro
 * Iout copy into the squarer's return mirror, interdigitated with the log device
 XMcp IFB VCP VDD VDD sg13_lv_pmos w=50u l=12u ng=100   $ PMOS copy, accurate without a cascode
 
-* start-up sense, an Iout copy against a sink of about 5 nA
-XMsp SN VCP VDD VDD sg13_lv_pmos w=50u l=12u ng=100    $ full copy, so the threshold is set by the sink alone
-XMsn SN VBN VSS VSS sg13_lv_nmos w=0.3u l=48u          $ 1/20 of a reference unit, a third of the smallest output
+* start-up sense, half an Iout copy against a sink of about 2.5 nA
+* Gate tunnelling of the sense copy (drain at VDD) flows into VCP, and that of the
+* copies with low drains (XMcp, trim mirror) flows out at fast_hot. A full copy left
+* VCP 55 pA high at typ and a tenth left it 76 pA low at fast_hot, so we use half.
+XMsp SN VCP VDD VDD sg13_lv_pmos w=25u l=12u ng=50     $ threshold still set by the sink alone
+XMsn1 SN VBN SM VSS sg13_lv_nmos w=0.3u l=48u          $ two in series, 1/40 of a reference unit
+XMsn2 SM VBN VSS VSS sg13_lv_nmos w=0.3u l=48u
 
 * injector, about 200 nA out of VCP through two PMOS switches
 * Their gates sit at VDD when idle, above VCP, so both see reverse VSG. NMOS

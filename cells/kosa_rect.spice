@@ -70,15 +70,23 @@ XMib4 IB3 VBN VSS VSS sg13_lv_nmos w=0.3u l=48u
 * stacked-diode cascode mirror, so both lower devices see the same VDS
 * The lower pair sets the half-gain mismatch, which the offset calibration
 * can't tell from an offset, so it has 8 um2 a device (half the sigma of 2 um2).
-XMc1 P P P1 VSS sg13_lv_nmos w=1u l=4u
+* At fast_hot the diodes sit below 4 UT, so XMc2 only copies XMc1 if its drain
+* is at P as well. XMc3 holds it there from PK, one XMc0 diode above P on the
+* keep-alive current, and XCk carries P's steps to PK, which the keep-alive
+* alone charges in microseconds. Without XMc3 the mirror read 20 percent high
+* at 2.7 nA.
+XMc1 P P P1 VSS sg13_lv_nmos w=0.5u l=8u
 XMi1 P1 P1 VSS VSS sg13_lv_nmos w=1u l=8u
 XMi2 Q2 P1 VSS VSS sg13_lv_nmos w=1u l=8u
-XMc2 S P Q2 VSS sg13_lv_nmos w=1u l=4u
+XMc2 Q3 P Q2 VSS sg13_lv_nmos w=0.5u l=8u
+XMc3 S PK Q3 VSS sg13_lv_nmos w=0.5u l=8u
+XMc0 PK PK P VSS sg13_lv_nmos w=0.5u l=8u
+XCk PK P cap_cmim w=6u l=6u
 
 * keep-alive current, about 2 nA
 * P never collapses when Ip stops, which removes a microsecond discharge
 * tail on S. The matched copy takes the same current back out of S.
-XMk1 P VBP VDD VDD sg13_lv_pmos w=0.5u l=8u
+XMk1 PK VBP VDD VDD sg13_lv_pmos w=0.5u l=8u
 XMk2 S VBP VDD VDD sg13_lv_pmos w=0.5u l=8u
 
 * sum and output, small for speed, the trim takes up their gain

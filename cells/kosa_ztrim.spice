@@ -9,57 +9,18 @@ XMzs1 ZQ VBN VSS VSS sg13_lv_nmos w=6u l=48u                $ one reference unit
 XMzs2 VBZ VCN ZQ VSS sg13_lv_nmos w=4u l=4u                 $ cascode on IREF, as every precision copy
 XMzd VBZ VBZ VDD VDD sg13_lv_pmos w=30u l=10.5u ng=100      $ 100 fingers of the unit
 
-* binary units into X, one finger of the diode each, code 16 cancels the fixed pull
-XMu0a D0 VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMu1a D1 VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMu1b D1 VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMu2a D2 VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMu2b D2 VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMu2c D2 VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMu2d D2 VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMu3a D3 VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMu3b D3 VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMu3c D3 VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMu3d D3 VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMu3e D3 VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMu3f D3 VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMu3g D3 VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMu3h D3 VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMu4a D4 VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMu4b D4 VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMu4c D4 VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMu4d D4 VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMu4e D4 VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMu4f D4 VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMu4g D4 VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMu4h D4 VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMu4i D4 VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMu4j D4 VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMu4k D4 VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMu4l D4 VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMu4m D4 VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMu4n D4 VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMu4o D4 VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMu4p D4 VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
+* binary units into X in fingers of the diode's unit, code 16 cancels the fixed pull
+XMu0 D0 VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u ng=1
+XMu1 D1 VBZ VDD VDD sg13_lv_pmos w=0.6u l=10.5u ng=2
+XMu2 D2 VBZ VDD VDD sg13_lv_pmos w=1.2u l=10.5u ng=4
+XMu3 D3 VBZ VDD VDD sg13_lv_pmos w=2.4u l=10.5u ng=8
+XMu4 D4 VBZ VDD VDD sg13_lv_pmos w=4.8u l=10.5u ng=16
 
 * fixed pull through an NMOS mirror, 14 units that come out as about 16
 * The pull is always on. An idle NMOS copy at VGS = 0 carried 0.9 nA at
 * fast_hot, which an offset-binary code avoids. The copy reads 16 percent
 * high from DIBL, so 14 units cancel code 16.
-XMufa MI VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMufb MI VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMufc MI VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMufd MI VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMufe MI VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMuff MI VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMufg MI VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMufh MI VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMufi MI VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMufj MI VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMufk MI VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMufl MI VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMufm MI VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
-XMufn MI VBZ VDD VDD sg13_lv_pmos w=0.3u l=10.5u
+XMuf MI VBZ VDD VDD sg13_lv_pmos w=4.2u l=10.5u ng=14
 XMmd MI MI VSS VSS sg13_lv_nmos w=1u l=16u      $ long L, the copy's drain sits at X, about 0.2 V above the diode
 XMmc X MI VSS VSS sg13_lv_nmos w=1u l=16u
 

@@ -247,18 +247,18 @@ def draw_trim(top):
 
 
 # kosa_lpf, log device and its copies on VCP, start-up injector
-# Every row holds A B C C B A in two-finger units (A the log device, B the copy to
+# Every row holds A B C B A in two-finger units (A the log device, B the copy to
 # IFB, C the sense copy) between two dummy fingers, so all three centroids coincide.
 
 LPF_PITCH = 12380
-LPF_COLUMNS = 15
+LPF_UNITS = "ABCBA"
+LPF_COLUMNS = 2 * len(LPF_UNITS) + 3
 LPF_ROWS = 25
-LPF_WIDTH = 14 * LPF_PITCH + 300
-LPF_UNITS = "ABCCBA"
+LPF_WIDTH = (LPF_COLUMNS - 1) * LPF_PITCH + 300
 LPF_DRAINS = {"A": "VCP", "B": "IFB", "C": "SN"}
 LPF_OUTER = (0, LPF_COLUMNS - 1)
 LPF_TRACKS = {"IFB": 200, "VDD": 700, "SN": 1200}
-LPF_TRUNKS = {"IFB": 174400, "SN": 175200}
+LPF_TRUNKS = {"IFB": LPF_WIDTH + 780, "SN": LPF_WIDTH + 1580}
 LPF_GAPS = {"tracks": 1400, "bar": 620, "tap": 3200}
 LPF_MIDDLE_TAP = 11
 
@@ -266,6 +266,7 @@ INJ_X, INJ_Y = 83900, -4000
 VCP_X, J1_X, J2_X = INJ_X + 150, INJ_X + 1530, INJ_X + 2910
 SN_RAIL = -5000
 SENSE_X, SENSE_Y = 28280, -7000
+SENSE_STEP = 49200
 LPF_TIE_Y = -8800
 SINK_X, SINK_Y = 38280, -21600
 VBN_X = 29800
@@ -298,9 +299,9 @@ def lpf_row_positions():
 
 def lpf_row(top, y):
     place(top, "pmos", 0, y, w="0.5u", l="12u", ng="1")
-    for unit in range(6):
+    for unit in range(len(LPF_UNITS)):
         place(top, "pmos", LPF_PITCH * (1 + 2 * unit), y, w="1u", l="12u", ng="2")
-    place(top, "pmos", LPF_PITCH * 13, y, w="0.5u", l="12u", ng="1")
+    place(top, "pmos", LPF_PITCH * (LPF_COLUMNS - 2), y, w="0.5u", l="12u", ng="1")
 
 
 def lpf_gate_strap(top, edge, direction, far=250):
@@ -433,16 +434,24 @@ def lpf_injector(top):
 
 
 def lpf_sense(top):
-    """XMsn sinks SN, with its gate strap on VBN and its drain on the SN rail."""
+    """XMsn2 and XMsn1 in series sink SN, on one gate strap from VBN, XMsn1's drain on the SN rail."""
+    second = SENSE_X + SENSE_STEP
     place(top, "nmos", SENSE_X, SENSE_Y, w="0.3u", l="48u", ng="1")
-    drain = SENSE_X + 48530
+    place(top, "nmos", second, SENSE_Y, w="0.3u", l="48u", ng="1")
+
+    # SM, from XMsn2's drain to XMsn1's source
+    box(top, METAL[1], SENSE_X + 48450, SENSE_Y + 20, second + 230, SENSE_Y + 280)
+    label(top, 1, "SM", SENSE_X + 48800, SENSE_Y + 150)
+
+    drain = second + 48530
     box(top, METAL[1], drain - 80, SENSE_Y + 150, drain + 80, SN_RAIL)
     via(top, 1, drain, SN_RAIL)
-    box(top, METAL[2], drain - 145, SN_RAIL - 150, LPF_TRUNKS["SN"] + 145, SN_RAIL + 150)
+    box(top, METAL[2], INJ_X + 600, SN_RAIL - 150, LPF_TRUNKS["SN"] + 145, SN_RAIL + 150)
     via(top, 2, LPF_TRUNKS["SN"], SN_RAIL)
     label(top, 2, "SN", 120000, SN_RAIL)
 
-    box(top, POLY, SENSE_X + 340, SENSE_Y - 450, SENSE_X + 48340, SENSE_Y - 180)
+    # The poly strap runs under J2's Metal1, so contacts stay left of it.
+    box(top, POLY, SENSE_X + 340, SENSE_Y - 450, second + 48340, SENSE_Y - 180)
     for x in range(32000, 73000, 10000):
         contact(top, x, SENSE_Y - 300)
     box(top, METAL[1], 29600, SENSE_Y - 430, 74000, SENSE_Y - 170)
