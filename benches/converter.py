@@ -73,7 +73,15 @@ def spiceinit(folder):
 
 # gmin below the default of 1e-12 because one mismatch seed stopped at the fall
 # of CAL with a time step too small.
-def deck(title, body, control, options="method=gear reltol=1e-4 gmin=1e-13", logic=True):
+OPTIONS = "method=gear reltol=1e-4 gmin=1e-13"
+
+# The calibration session only has to reach the same decisions, and reltol 1e-3 takes a third
+# fewer steps there. Codes, offsets and the bias fingerprint came out identical to reltol 1e-4
+# in the seeds compared (design note "Calibration sessions at reltol 1e-3").
+CALIBRATION_OPTIONS = "method=gear reltol=1e-3 gmin=1e-13"
+
+
+def deck(title, body, control, options=OPTIONS, logic=True):
     env = environment()
     wrapper = inline(ROOT / "benches/include/kosa_cal_cosim.spice")
     if not logic:
@@ -208,6 +216,7 @@ let code = (b0 gt half) + 2*(b1 gt half) + 4*(b2 gt half) + 8*(b3 gt half) + 16*
 let offset = (p0 gt half) + 2*(p1 gt half) + 4*(p2 gt half) + 8*(p3 gt half) + 16*(p4 gt half) - 16
 let limit = lim gt half
 let done = dn gt half
+{electrode}
 echo "code = $&code"
 echo "offset = $&offset"
 echo "limit = $&limit"
@@ -226,6 +235,26 @@ destroy all
 """
 
 
+# V(IIN) while it is parked, from the rise of CAL to the end of the calibration
+PARK = """meas tran tcal when v(cal)={half} rise=1
+meas tran iin_max max v(iin) from=$&tcal to={end}
+meas tran iin_min min v(iin) from=$&tcal to={end}
+let iin_rail_mv = 1000*iin_min
+if {vdd} - iin_max < iin_min
+  let iin_rail_mv = 1000*({vdd} - iin_max)
+end
+echo "iin_rail_mv = $&iin_rail_mv"
+"""
+
+
+def electrode_param(amplitude, frequency):
+    """The bench with this sine on the electrode from time zero."""
+    default = ".param hold=0 fixcode=16 fixoffset=0 apk=0 frq=100k"
+    if default not in BENCH:
+        raise SimulationError("the electrode's parameters were not found in the bench")
+    return BENCH.replace(default, f".param hold=0 fixcode=16 fixoffset=0 apk={amplitude:g} frq={frequency:g}")
+
+
 def settle_time(amplitude):
     """Time constant of the closed loop, xi UT C / (2 Iout), at this amplitude's RMS."""
     return 1.3 * 0.02585 * 104e-12 / (2 * amplitude / math.sqrt(2))
@@ -239,18 +268,25 @@ def case_plan(amplitude, frequency):
     return {"window": window, "stop": stop, "step": period / 40}
 
 
-def converter_run(name, cases, untrimmed=()):
+def converter_run(name, cases, untrimmed=(), electrode=None):
     """Calibrate with kosa_cal, then run each (amplitude, frequency) case at the code found.
 
     Cases in untrimmed run last, at the reset code 16 and no offset trim. Calibration and the cases are
     two ngspice sessions on the same devices, checked to carry the same mismatch draw.
+    With electrode = (amplitude, frequency) that sine stays on the electrode through the calibration,
+    and the highest and lowest V(IIN) while it is parked come back as iin_rail_mv.
     Returns the code, limit, and for each case the true RMS of the electrode current
     and the settled mean of I(OUT), both over whole periods.
     """
     vdd = float(environment()["SIGNOFF_VDD"])
-    calibration = run(f"{name}_cal", deck(f"{name}: calibration by kosa_cal", BENCH,
-                                           CALIBRATE.format(end=CAL_END, at=CAL_END - 5e-6, vdd=vdd,
-                                                            fingerprint=FINGERPRINT)))
+    amplitude, frequency = electrode or (0.0, 100e3)
+    control = CALIBRATE.format(end=CAL_END, at=CAL_END - 5e-6, vdd=vdd, fingerprint=FINGERPRINT,
+                               electrode=PARK.format(half=vdd / 2, end=CAL_END, vdd=vdd) if electrode else "")
+    if electrode:
+        control = "save v(iin) v(cal)\n" + control
+    calibration = run(f"{name}_cal", deck(f"{name}: calibration by kosa_cal",
+                                          electrode_param(amplitude, frequency),
+                                          control, options=CALIBRATION_OPTIONS))
     code = int(round(printed(calibration, "code")))
     offset = int(round(printed(calibration, "offset")))
 
@@ -279,14 +315,16 @@ def converter_run(name, cases, untrimmed=()):
     # both sessions must see the same mismatch draw. The bias lines are read 9 us into
     # the calibration and into the first held case, where both have settled from an
     # operating point that may have needed ngspice's transient fallback. A new draw moves them by
-    # a few hundred uV, while solver tolerance moves them by up to about 20 uV
-    # (reltol of 1e-4 on 0.2 V).
+    # a few hundred uV, while solver tolerance and the electrode's sine during calibration
+    # moved them by up to about 45 uV in the runs compared.
     for node in ("fp_vbn", "fp_vbp"):
         first, second = printed(calibration, node), printed(output, node)
         if abs(first - second) > 100e-6:
             raise SimulationError(f"the two sessions drew different devices ({node} {first} and {second})")
 
     result = {"code": code, "offset": offset, "limit": int(round(printed(calibration, "limit"))), "cases": [], "untrimmed": []}
+    if electrode:
+        result["iin_rail_mv"] = printed(calibration, "iin_rail_mv")
     if printed(calibration, "done") < 0.5:
         raise SimulationError("calibration did not finish")
     folder = Path(environment()["SIGNOFF_DIR"])

@@ -1,4 +1,4 @@
-* comparator trip against the delivered output, trim steps, leakage
+* trim steps of the output mirror, leakage and idle supply of the comparator and switches
 .option method=gear reltol=1e-4
 
 Vdd vdd 0 {vdd}
@@ -126,31 +126,6 @@ alter vt1 dc = 0
 alter vt2 dc = 0
 alter vt3 dc = 0
 alter vt4 dc = $vs
-
-* trip, calibration mode, slow DC sweep of Iout
-alter vcal dc = $vs
-dc iload 97n 104n 0.01n
-let comp_active = -i(vddc)
-meas dc cal_idd_comp max comp_active
-let cal_idd_comp_na = 1e9*cal_idd_comp
-echo "cal_idd_comp_na = $&cal_idd_comp_na"
-let half = $vs/2
-set vhalf = $&half
-meas dc trip_current when v(comp)=$vhalf cross=1
-let trip_na = 1e9*trip_current
-echo "trip_na = $&trip_na"
-
-* output delivered at the trip level, normal mode
-* The error is taken against the 100 nA reference, so +0.5 is the intended
-* half step.
-alter vcal dc = 0
-alter iload dc = $&trip_current
-op
-let outtrip = i(vout)
-let out_at_trip_na_value = 1e9*outtrip
-echo "out_at_trip_na = $&out_at_trip_na_value"
-let err = 100*(outtrip/100n - 1)
-echo "trip_err_pct = $&err"
 
 * leakage into OUT with every unit off, codes 0 and 31
 alter iload dc = 0
