@@ -306,3 +306,275 @@ The comparator's input node and the class-AB split node are high-impedance
 nodes, and the second operating point near zero input (above) is one symptom.
 The decision and trip-offset figures are taken from transients for that
 reason; the headroom figures are DC and are read with this caution.
+
+Rectifier at fast_hot
+---------------------
+
+At fast_hot the rectifier alone delivered 1.085 of the ideal mean square at
+20 nA peak, against 0.997 to 1.011 at the other corners. A DC sweep of the
+same testbench, weighted by the sine, gives 1.086, so the error is static.
+The class-AB floor accounts for only 3 percent of it (Iq = 1.26 nA). The rest
+came from the negative-half mirror. At ff and 70 C its diodes sit at 41 mV
+(XMi1) and 35 mV (XMc1), below 4 UT and out of saturation, while XMc2 with its
+drain on S was saturated. XMc2 then needed 22 mV less gate voltage, XMi2's
+drain rose from 41 to 63 mV, and the keep-alive copy came back as 3.25 nA
+against the 2.63 nA that XMk2 takes out of S. The extra 0.56 nA was added to
+every output sample, on both halves, and it was also most of the positive
+half's share of loop_law at fast_hot.
+
+Three attempts were simulated on the rectifier and headroom testbenches
+(figures at fast_hot / typ / slow_cold):
+
+=========  ==========================  ===========================  ====================
+Attempt    Mean square, 20 nA 100 kHz  Mean square, 200 nA 100 kHz  loop_law (%)
+=========  ==========================  ===========================  ====================
+before     1.085 / 1.011 / 0.997       1.014 / 1.006 / 0.992        7.12 / 2.21 / 2.91
+1          1.011 / 1.002 / 0.991       0.937 / 0.988 / 0.983        4.40 / 2.52 / 2.81
+2 (kept)   1.016 / 1.004 / 0.993       0.996 / 1.002 / 0.988        4.09 / 2.55 / 2.80
+3          0.999 / 1.000 / 0.994       0.991 / 1.002 / 0.988        3.78 / 2.64 / 2.82
+=========  ==========================  ===========================  ====================
+
+In the first attempt XMc2's drain moves to a new node Q3, which a third
+cascode XMc3 holds at P. Its gate PK sits one XMc0 diode above P on the
+keep-alive current. This met the 20 nA row, but only the 2.7 nA keep-alive
+charged PK, so PK trailed P by about 2.5 us at the start of each negative half
+and the 200 nA figure fell to 0.937.
+
+The second attempt adds XCk (cap_cmim, 6 um by 6 um) from PK to P, which
+carries P's steps to PK at once, and makes XMc1 and XMc2 narrow and long like
+XMc0 and XMc3 (w = 0.5 um, l = 8 um), so that XMc2 stays out of triode at
+300 nA. This is the circuit in kosa_rect now. The rectifier's 1 MHz figure
+rose to 1.01 to 1.03, and the half mismatch is 0.8 to 1.2 percent. The input
+loop keeps 73 deg of phase margin at fast_hot and 78 deg at slow_cold, and the
+follower and node-B margins are unchanged. The follower drain margin Z - P is
+smaller (86 mV instead of 158 mV at typical), but it does not set the headroom
+figure.
+
+The third attempt also built the battery sink from eight 0.6 um units in
+series instead of four of 0.3 um. This steadied the battery current (0.60 /
+0.84 / 1.11 nA at slow_cold / typ / fast_hot, against 0.57 / 1.02 / 1.62 nA)
+and lowered the hot Iq. It was not kept, because the amplifier-rail figure at
+slow_cold fell from 0.9 to -0.4 mV and loop_law at typical rose.
+
+The zero-input point of the headroom sweep is fragile. In the third attempt,
+and with a 2 fF wire load on PK in the second, the typical sweep fell into the
+second operating point (VBN 0.16 V instead of 0.20 V), and the points after it
+stayed about 0.2 nA off, so the DC sweep carries state from point to point.
+
+What is left of loop_law at fast_hot is the squarer (1.75 percent) and the
+positive half at 14 nA: the class-AB term (0.8 percent), the rest of the
+keep-alive copy error (0.6 percent) and the output mirror (0.2 percent). At
+typical the 14 nA points are set by an input offset of about 0.35 nA between
+the sink at X, with the offset trim at code 16, and its copy at Z. Calibration
+removes this offset, but the headroom testbench runs uncalibrated.
+
+Calibration sessions at reltol 1e-3
+-----------------------------------
+
+The CI run took about 47 minutes on 8 cores, and 2,480 s of it went to the
+converter's configuration. With the drawn blocks extracted, each of the 780 MOS
+instances of the whole converter is evaluated at every time step, and about
+two thirds of the steps of a calibration fall in the first microsecond after
+each clock edge, where the logic's outputs and the comparator switch. A
+calibration took 580 s and the held sines 230 to 640 s more.
+
+The calibration session only has to reach the same decisions as a tighter one,
+so it runs at reltol 1e-3, which takes a third fewer steps (23,800 against
+35,600 in one seed). In four mismatch seeds at typical (1, 2, 5 and 9) the
+code, the offset and both bias fingerprints came out exactly as at reltol 1e-4.
+The held sines, whose errors are read to a few hundredths of a percent, stay at
+reltol 1e-4, and so does the start-up run. At reltol 1e-3 it gave the same
+final error at slow_cold (0.951 percent), but a later run of it, with another
+cell changed, stopped with a time step too small 6 us after a fall of CHOP.
+
+KLU in place of ngspice's default solver was 2.5 times slower on this netlist,
+and a maximum step of 1 us in place of 200 ns cut the steps by a quarter but
+not the run time.
+
+Two smaller savings go with it. The offset trim's units are written as one
+device for each bit with ng fingers (39 instances fewer), which gives the
+same currents to five digits and the same mismatch of the threshold voltage.
+The run with a 200 nA peak, 50 kHz sine on the electrode through calibration
+is no longer a bench of its own. The accuracy bench calibrates with that sine
+on the electrode, so every accuracy row is now read at a code found with the
+electrode live, and the park's rail margin comes from the same session. At
+slow_cold this gave the same code (18) and offset (-1) as a quiet electrode.
+
+Leakage at the filter node
+--------------------------
+
+In normal operation the net current into VCP, apart from the log device's own
+current, is almost all gate tunnelling of the fingers that share the log
+device's gate. The injector and the junctions add less than 1 pA. The start-up
+sense copy XMsp has its drain at VDD, so it tunnels into VCP at both edges
+(35 pA at typ with 100 fingers). The Iout copy XMcp and the trim mirror have
+their drains well below VCP, so their gate-drain overlap current flows out of
+VCP and grows with the supply (XMcp gives -78 pA at fast_hot). The split
+below was taken on the schematic with 0 V sources on every terminal at VCP.
+
+=====================  =====  =========  ========  ======
+Source (pA into VCP)   typ    slow_cold  fast_hot  ff_low
+=====================  =====  =========  ========  ======
+XMsp, 100 fingers       34.9    17.3       78.1     78.2
+XMcp, 100 fingers        5.1     7.4      -77.6    -29.1
+trim base, 84           11.0     7.1       -5.3     14.0
+trim units, 31           4.2     2.7       -1.8      5.3
+injector, junctions      0.1     0.0        0.6      0.6
+net                     55.2    34.6       -6.2     68.8
+=====================  =====  =========  ========  ======
+
+Every finger that sets a ratio stays w = 0.5 um, l = 12 um, because the kit's
+narrow-width effect makes a 2 um finger carry only 0.62 to 0.94 of four 0.5 um
+fingers over the corners. So only the sense copy can change. It only sets the
+start-up threshold, its share of Iout against the sink. Two sizes were
+simulated on the schematic:
+
+1. A tenth of a copy (10 fingers) with a sink of ten 0.3/48 um devices in
+   series read 24 pA at typ but 76 pA out of the node at fast_hot, because
+   nothing then offsets XMcp.
+2. Half a copy (50 fingers) with a sink of two 0.3/48 um devices in series
+   keeps the threshold within 4 percent (4.2 nA of Iout at typ) and reads
+   37.6, 26.5 and 44.6 pA at typ, slow_cold and fast_hot (30.2 pA at ff_low).
+   Start-up at typ is unchanged (6.3 us, 0.42 percent final error).
+
+The second is kept. In the drawn cell each row of the array now holds
+A B C B A in two-finger units, so the three centroids still coincide and the
+array lost 50 fingers (9,740 um2 against 11,340 um2). On the extracted cell
+the row reads 26, 29 and 3 pA at typ, slow_cold and fast_hot, and 37 pA at
+ff_low.
+
+Note that the bench subtracts 100 nA from the source current, so a microvolt
+error in the solved replica level shows as several pA. On the extracted
+netlists the figure scatters by about 10 pA with the solver settings, while
+the schematic holds within 1 pA.
+
+Squarer law at fast_hot
+-----------------------
+
+With r = Iout the squarer's law error is the remainder of two larger errors
+that partly cancel. We split it into the loop product Isq Ib / r^2 (Ib is the
+current in Mb) and the ratio of the return mirror, I(Mns) / I(Mnd). The probes
+used the devices as drawn (two fingers each) with pre_layout=0, which
+reproduces the extracted figures exactly. At fast_hot the loop reads 5.7
+percent high at 20 nA against 100 nA, because Mcc has only 34 mV of VDS and
+leaves Mc 67 mV where Md has 100 mV. The return mirror reads 4.0 percent high,
+because Mns sits at NFB (168 mV, set by Mf) while Mnd's drain is its own gate at
+121 mV, and the kit's NMOS at l = 32 um still gains about 4 percent per 100 mV
+of VDS in weak inversion at typ. The law error, 1.75 percent, is close to
+their quotient (1.6 percent).
+
+A cascode can remove neither error. At fast_hot and 20 nA, GN - A is only
+about 100 mV, so Mcc and Mc can't both have 4 UT, and a cascode gate above GN
+takes its VDS away from Mcc. At slow_cold VCP is 0.70 V at 200 nA while B sits at
+0.52 V, which leaves 180 mV for Md and Mdc. A follower that lifted Mcc's drain
+would put the r input above VDD at slow_cold, and there is no room under B for
+a cascode on the return mirror.
+
+Three size changes were simulated on the block testbench (law error in
+percent, drawn fingers with pre_layout=0):
+
+========================================================  =====  =========  ========
+Change                                                    typ    slow_cold  fast_hot
+========================================================  =====  =========  ========
+none                                                      0.57   0.25       1.75
+1. Mf 1/4 um instead of 1/1 um                            0.88   0.30       1.33
+2. Mc and Md fingers 1/4 um instead of 1/2 um             0.76   0.25       0.91
+3. as 2, Mcc and Mdc halves 5/1 um, Mf 1/2 um             0.55   0.41       0.58
+========================================================  =====  =========  ========
+
+Attempt 3 meets the row because the two slopes match better, not because
+either error is gone (loop 4.5 percent and mirror 4.0 percent high at 20 nA and
+fast_hot). It moves the law error off the diagonal from Isq < Iout to
+Isq > Iout. At typ, Isq Iout / r^2 at r = 100 nA reads 8.6 percent low with
+Iout = 50 nA (2.7 percent before) and 6.4 percent low with Iout = 200 nA (11.3
+percent before). The node-B margin falls from 59 to 55 degrees at typ and from
+80 to 66 degrees at fast_hot. The accuracy testbench, run on schematics, gives
+3.14 percent at 100 kHz against 3.60 percent at typ (code 16 instead of 15), but
+3.04 percent against 1.39 percent at fast_hot, where the 1 MHz and 2 MHz errors
+grow from 8.0 to 10.1 and from 11.6 to 13.5 percent. Because the row looks only
+at r = Iout, attempt 3 buys the row with accuracy at fast_hot, and we keep the
+present sizes. Note that the schematic, which writes each device as one wide
+finger, reads 1.00, 0.65 and 2.06 percent, where the drawn cell with two
+fingers a device reads 0.57, 0.25 and 1.75 percent.
+
+Copy ratio at fast_hot
+----------------------
+
+The copy XMcp has about 1.2 V on its drain while the log device sits at its own
+VSG (130 mV at 20 nA and fast_hot). With pre_layout=0, the kit's setting for
+extracted devices, the error at 20 nA is 2.10 percent and splits into three
+parts. The copy's channel carries 0.83 percent more than the log device's,
+from the difference in drain voltage. The copy's drain delivers another 0.97
+percent that is not channel current, 101 pA of gate-to-drain overlap
+tunnelling and 96 pA of drain junction leakage. The net gate current on VCP adds
+0.28 percent, because the copy's gate loses 90 pA to its drain while the log
+device and the sense copy feed 24 pA into VCP. The tunnelling of the other
+fingers alone would lower the ratio, so it is not the cause.
+
+Three cascodes on the copy were simulated on the block testbench (copy error in
+percent, schematic, and in parentheses drawn fingers with pre_layout=0):
+
+==========================================================  ===========  ===========  ===========
+Change                                                      typ          slow_cold    fast_hot
+==========================================================  ===========  ===========  ===========
+none                                                        0.50 (0.50)  0.34 (0.34)  2.59 (2.05)
+1. PMOS cascode 4/1 um, gate on VBN                         0.27 (0.27)  0.06 (0.06)  1.66 (1.50)
+2. cascode 4/1 um, gate on an NMOS follower 0.5/2 um        0.54 (0.54)  0.50 (0.50)  2.39 (2.39)
+3. as 2, cascode 8/0.5 um (ng = 2), follower 0.5/16 um      0.29 (0.29)  0.37 (0.37)  0.49 (0.49)
+==========================================================  ===========  ===========  ===========
+
+The follower has its gate on VCP and its source held by a 0.3/48 um sink on
+VBN. VBN is only 0.15 V at fast_hot, so attempt 1 still leaves 0.87 V on the
+copy.
+In attempt 2 the copy's drain sits 107 to 117 mV below VDD at fast_hot, under the log
+device's VSG at 100 and 300 nA, and the copy reads low. In attempt 3 it sits
+185 to 236 mV below VDD over the corners and currents, and what is left is the
+log device's own drain voltage against that fixed level. The follower's sink
+draws 4.4 nA at typ (2.4 nA at slow_cold, 7.0 nA at fast_hot). The sense
+threshold and the injector currents do not change. The accuracy testbench on
+schematics gives 3.45 percent at 100 kHz against 3.60 percent at typ. At
+fast_hot it gives 2.16 against 1.39 percent, because calibration picks code 11
+instead of 12 and the four 100 kHz errors move together by 0.7 to 0.8 points.
+
+Attempt 3 meets the row, but it is not taken. The copy's gate no longer takes
+current from VCP, so the net tunnelling into VCP grows, and on schematics
+leak_vcp goes from 37.8 to 51.2 pA at typ and from 44.9 to 70.6 pA at fast_hot
+(the limit is 50 pA). A sense copy of ten fingers brings it back to 37.4, 21.1
+and 38.7 pA, but moves the sense threshold to 11 nA at slow_cold and above
+15 nA at typ and fast_hot, so the sink would have to shrink with it. The cell
+stays as it is, and the row stays open with its figure.
+
+IIN park with a live electrode
+------------------------------
+
+With a 200 nA peak, 50 kHz sine on the electrode through calibration, V(IIN)
+went 11 mV below VSS at slow_cold in the accuracy run. A short testbench with
+the bias, rectifier, offset trim at mid code and switch, and with CHOP falls
+that walk across the sine's phase, gave -15.9 mV. In steady calibration the
+park holds IIN between 0.40 and 0.45 V. The dip comes about 6 us after each
+fall of CHOP. ICAL floats until DIR closes, which takes about 4 us at
+slow_cold, and in that time its pin charges to 1.2 V, well past X. When XMdi
+closes, the charge lifts X by 60 mV and the input loop pulls G down to 0.1 V
+for 2 us. XMpc is off then, and the 300 nA sink and the electrode pull IIN
+down at up to 0.5 V/us.
+
+Three changes to the park were simulated (IIN's closest approach to a rail at
+slow_cold / typ / fast_hot, originally -15.9 / 62 / 225 mV):
+
+1. XMpc four times wider: -6 / 98 / 288 mV. IP then sits 60 mV above VX, and X
+   stepped 37 mV when IIN rejoined it.
+2. An RC filter on XMpc's gate (a 0.15/50 um PMOS in triode and 0.6 pF):
+   365 / 346 / 313 mV with IP still at VX, but the filter loads G outside
+   calibration too. The rectifier's mean square at 50 nA and 1 MHz moved from
+   1.047 to 1.064 (0.954 with a 5 um resistor). Switching the filter off
+   outside calibration left G alone, but the resistor's channel charge then
+   kicked X by 6 to 40 mV at the fall of CAL.
+3. A floor device XMpl (w = 20 um, l = 1 um) from VDD to IP with its gate on
+   VBN: 60 / 98 / 230 mV. It carries nothing at the park's own level, so IP
+   against VX and the step on X at the fall of CAL are unchanged.
+
+The third is kept. In the accuracy run at slow_cold the park now reads 61 mV
+with the same code (18) and offset (-1). Its gate draws 60 to 80 pA from VDD
+into VBN at fast_hot, which raised the trip offset there from 0.36 to 0.48
+percent. The overshoot of ICAL itself is still there, and so is a 10 mV dip on
+VBN at each fall of CHOP at slow_cold.

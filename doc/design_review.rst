@@ -44,7 +44,7 @@ single corner or another run is named.
      - The search truncates, so quantisation costs a whole step.
      - medium
      - Comparator reference half a step high (100.5 nA).
-     - trip.trip_err_pct (ideal +0.5); planted fault no_half_step
+     - decide.trip_err_pct (ideal +0.5, the trip found on a ramp with the equaliser pulsed); planted fault no_half_step
      - Met at every corner (0.36 to 0.51 percent); the planted fault that drops the half step is caught (-0.10 to 0.05 percent). At the ff_low crossing it reads 0.09 percent (listed).
    * - R5
      - Untrimmed gain 0.86 saturates the code silently.
@@ -56,20 +56,20 @@ single corner or another run is named.
      - fast_hot, 20 nA peak: off devices on OUT and VCP leak 0.2 to 0.5 nA.
      - medium
      - Reverse VGS on off switches, PMOS injector switches.
-     - leakage rows (redefined by L2), switch.leak_x_pa
-     - Switch leakage into OUT and X met; leak_vcp open (listed).
+     - leakage rows (redefined by L2), switch.leak_x_pa, leakage.vcp_leak_pa
+     - Switch leakage into OUT and X met. The net current into VCP, mostly gate tunnelling of the unit fingers, met after the sense copy was halved (design note "Leakage at the filter node").
    * - R7
      - fast_hot: the reference copy compares at the inverter trip point, not at the OUT voltage.
      - medium
      - Cascoded reference copy, long-L trim units.
-     - trip.trip_err_pct, startup.final_err_pct
+     - decide.trip_err_pct, startup.final_err_pct
      - Met.
    * - R8
      - Breaking the loop at a high-impedance node reads the margin optimistic.
      - medium
      - Tian's two-injection method with the loop closed.
-     - stability.pm_deg; the 2 nA step cross-check is not built yet
-     - Margin met; the step cross-check is listed.
+     - stability.pm_deg; step.step_overshoot_pct and step.step_pm_two_pole_diff_deg (2 nA step on +200 nA, loop closed)
+     - Margin met. The step overshoots about 6 percent at every corner, against 25 percent for 45 degrees. The overshoot-to-margin rule of an integrator loop gives 63 deg, 15 deg under Tian's 79 deg, because this loop has a DC loop gain of only about 4; a two-pole loop with that gain gives Tian's margin within 0.5 deg.
    * - C1
      - Chopped calibration trims one half.
      - high
@@ -104,8 +104,8 @@ single corner or another run is named.
      - The IIN park only sources current, so V(IIN) reached 4.05 V during calibration, and X sat at 0.77 V for 20 us at the fall of CAL.
      - high
      - IIN is parked on a copy of the input stage (common-gate device on the rectifier's gate, 300 nA sink switched by CAL), which sinks and sources near VX.
-     - startup.iin_rail_mv, startup_sine (200 nA peak, 50 kHz through calibration)
-     - Met with 100 nA DC (V(IIN) at least 113 mV from a rail). With the sine, V(IIN) dips 15 mV below VSS at slow_cold 7 us after CAL rises, before the park settles (listed); the output after that calibration is within 0.7 percent of the true RMS at every corner.
+     - startup.iin_rail_mv; accuracy.iin_rail_mv, whose calibration runs with a 200 nA peak, 50 kHz sine on the electrode, so that every accuracy row is read at a code found with the electrode live
+     - Met with 100 nA DC (V(IIN) at least 113 mV from a rail). With the sine see N11.
    * - L4
      - Above about +100 nA the positive follower loses its drain voltage (S below Z), and the follower-gate amplifier drives VGN to the rail; at slow_cold Z - P is 4 mV at -200 nA.
      - high
@@ -129,13 +129,13 @@ single corner or another run is named.
      - medium
      - Cascodes widened to 12 um (two 6 um halves), which mostly undid the loss from the common-centroid split; Mcc still runs near 1.4 UT at fast_hot.
      - headroom.loop_law_pct at 14, 100 and 300 nA; kosa_sqdiv's own row sqdiv_law at 20, 100 and 200 nA
-     - Open, listed with its figures.
+     - Open, listed with its figures. The keep-alive copy error of the rectifier (N10) was most of the positive half's share at fast_hot, and loop_law fell from 7.1 to about 4.1 percent there.
    * - L8
      - The follower-gate amplifier loop and the node-B loop had no margin run, and kosa_rect held a 1 ohm ideal resistor.
      - medium
      - Rg removed; GA and G, VGA and VGN, NFB and NG are port pairs that kosa_core joins. The node-B loop got a 20 fF Miller capacitor after its first run showed about 5 degrees.
      - stability.pm_deg, loops.pm_follower_deg, loops.pm_nodeb_deg, loops.no_loop_gain
-     - Input loop and node-B loop met at every corner; the follower loop is met where it has loop gain (see L4). The closed-loop step cross-check is listed.
+     - Input loop and node-B loop met at every corner; the follower loop is met where it has loop gain (see L4). The closed-loop step agrees with Tian's margin (R8).
 
 Review of the offset calibration
 --------------------------------
@@ -218,3 +218,15 @@ Findings of our own
      - At -2 nA and slow_cold the DC solver finds a second operating point with X at 0.09 V and no output.
      - headroom sweep in 2 nA steps
      - Not understood yet; the 10 nA sweep and the sine benches don't meet it (design notes).
+   * - N10
+     - At fast_hot the negative-half mirror's diodes run below 4 UT, so the keep-alive copy came back 0.56 nA high and the rectifier delivered 1.085 of the ideal mean square at 20 nA peak.
+     - rectifier.ms_ratio_20n_100k, headroom.loop_law_pct
+     - Fixed by a third cascode XMc3 with its gate PK one diode above P, and a capacitor from PK to P (design note "Rectifier at fast_hot"). Three attempts are recorded.
+   * - N11
+     - With a 200 nA peak sine on the electrode through calibration, V(IIN) goes below VSS at slow_cold, because the park follows G, which the rectifier's loop pulls down after each chop change.
+     - accuracy.iin_rail_mv
+     - See the design note "IIN park with a live electrode" and signoff/pending.
+   * - N12
+     - A whole CI run took about 47 minutes on 8 cores, against the 30 that the specification aims at. Two thirds of the time was the converter's calibration transients on 780 MOS instances.
+     - the CI run
+     - Calibration sessions and the start-up run at reltol 1e-3, which reached the same codes; the sine calibration folded into the accuracy bench; fewer fingers in kosa_lpf and kosa_ztrim (design note "Calibration sessions at reltol 1e-3").
