@@ -378,10 +378,15 @@ two thirds of the steps of a calibration fall in the first microsecond after
 each clock edge, where the logic's outputs and the comparator switch. A
 calibration took 580 s and the held sines 230 to 640 s more.
 
-The calibration session only has to reach the same decisions as a tighter one,
-so it runs at reltol 1e-3, which takes a third fewer steps (23,800 against
-35,600 in one seed). In four mismatch seeds at typical (1, 2, 5 and 9) the
-code, the offset and both bias fingerprints came out exactly as at reltol 1e-4.
+A calibration session only has to reach the same decisions as a tighter one,
+and at reltol 1e-3 it takes a third fewer steps (23,800 against 35,600 in one
+seed). In four mismatch seeds at typical (1, 2, 5 and 9) the code, the offset
+and both bias fingerprints came out exactly as at reltol 1e-4, and all ten
+seeds ran through in a CI run. The accuracy run's calibration at slow_cold,
+with the sine on the electrode and the park's floor device, stopped at 141 us
+with a time step too small, where a maximum step of 100 ns or reltol 1e-4 ran
+on. So the mismatch run calibrates at reltol 1e-3 and the accuracy run at
+1e-4.
 The held sines, whose errors are read to a few hundredths of a percent, stay at
 reltol 1e-4, and so does the start-up run. At reltol 1e-3 it gave the same
 final error at slow_cold (0.951 percent), but a later run of it, with another
@@ -578,3 +583,24 @@ with the same code (18) and offset (-1). Its gate draws 60 to 80 pA from VDD
 into VBN at fast_hot, which raised the trip offset there from 0.36 to 0.48
 percent. The overshoot of ICAL itself is still there, and so is a 10 mV dip on
 VBN at each fall of CHOP at slow_cold.
+
+New draws in the mismatch run
+-----------------------------
+
+Each seed draws its devices in netlist order, so the cell changes of the
+rectifier, the park, the filter device and the offset trim gave every seed a
+new set of devices. With them the worst seed reads 6.37 percent low at 20 nA
+peak (seed 2, against 5.66 percent before) and seed 1 raises LIMIT. The other
+nine seeds read within 4.8 percent at 20 nA and 2.7 percent at 50 nA, and the
+100 nA row is met (1.23 percent).
+
+Seed 2 reads low at every amplitude (-6.4, -3.7 and -1.2 percent at 20, 50 and
+100 nA), which is the systematic low reading at small amplitude (3.8 percent
+at 20 nA at typical, the squarer's level dependence of L7) plus an offset
+estimate that the half-gain mismatch pushes past the true offset (N6). In
+seed 1 the offset loaded is -15 nA, the end of the offset trim, because the
+input offset there is about 15 nA and the two coarse codes, which differ by
+about two codes a nA, clip at the ends of the output trim (A2). A 2 nA step of
+the offset trim was tried on the logic alone with a behavioural testbench and
+not taken, because the coarse pass still clips beyond about 15 nA, so a wider
+trim alone does not reach the larger offsets. Both rows are listed as open.
