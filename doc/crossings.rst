@@ -27,8 +27,11 @@ judged by it.
      - ff, 1.32 V, 70 C
      - wcs
 
-Every bench ran to the end at every crossing. The figures against the project's
-rows are:
+Every bench ran to the end at every crossing. The figures below are from the
+run after the rectifier, park, filter-node and sense-copy changes, with the
+three crossings run side by side (``signoff sim benches/crossings.toml BENCH
+--corner CORNER -j 1``, as ``make crossings`` runs them one after another).
+Against the project's rows they are:
 
 .. list-table::
    :header-rows: 1
@@ -42,39 +45,45 @@ rows are:
      - Against the sign-off corners
    * - rectifier ms ratio, 20 nA at 100 kHz (rect_ms_20n_100k)
      - 0.98 to 1.02
-     - 1.080
-     - 0.997
-     - 1.083
-     - misses hot, as at fast_hot (listed)
+     - 1.018
+     - 0.993
+     - 1.015
+     - met
    * - rectifier ms ratio, 50 nA at 1 MHz (rect_ms_50n_1m)
      - at least 0.85
-     - 0.992
-     - 0.971
-     - 0.970
+     - 1.041
+     - 1.022
+     - 1.013
+     - met
+   * - half mismatch (rect_half_mismatch)
+     - at most 2 %
+     - 0.72
+     - 1.16
+     - 0.83
      - met
    * - input loop margin (rect_phase_margin)
      - at least 45 deg
-     - 77.3
-     - 78.0
-     - 73.3
+     - 77.5
+     - 78.2
+     - 73.5
      - met
    * - drain margin (headroom_vds)
      - at least 0 mV
      - -95
-     - -281
+     - -278
      - -90
      - misses, as at every corner (listed)
    * - amplifier swing (headroom_amp_rail)
      - at least 100 mV
      - 47
-     - 0.9
+     - 3.6
      - 36
      - misses (listed)
    * - loop law (loop_law)
      - at most 0.8 %
-     - 6.95
-     - 2.91
-     - 7.12
+     - 4.07
+     - 2.81
+     - 4.11
      - misses (listed)
    * - squarer law, block (sqdiv_law)
      - at most 0.8 %
@@ -84,21 +93,21 @@ rows are:
      - misses hot (listed)
    * - copy ratio, block (lpf_copy_ratio)
      - at most 1 %
-     - 1.48
-     - 0.33
-     - 2.05
+     - 1.57
+     - 0.34
+     - 2.09
      - misses hot (listed)
    * - trim steps (trim_step_min, trim_step_max)
      - 0.8 to 1.2 %
      - 0.996 to 1.001
      - 0.998 to 1.001
-     - 0.997 to 1.001
+     - 0.998 to 1.000
      - met
    * - trip offset (trip_offset)
      - 0.2 to 0.8 %
-     - 0.09
+     - 0.19
      - 0.45
-     - 0.36
+     - 0.48
      - **misses at ff_low**, listed
    * - wrong decisions (decide_wrong)
      - 0
@@ -126,19 +135,21 @@ rows are:
      - met
    * - net current into VCP (leak_vcp)
      - at most 50 pA
-     - 90.9
-     - 28.7
-     - 40.6
-     - **misses at ff_low**, listed
+     - 37.2
+     - 29.1
+     - 3.3
+     - met
    * - ripple at 50 kHz, 200 nA (ripple_50k)
      - at most 10 %
-     - 5.95
-     - 7.25
-     - 4.99
+     - 6.25
+     - 7.58
+     - 5.27
      - met
 
-Two rows are missed at a crossing only, both at ff_low: the trip offset, where
-the half step over the delivered output shrinks to 0.09 percent, and the net
-current into VCP. Neither cause has been analysed yet. Both stand in ``signoff/pending`` with these figures. The
-stability of the follower and node-B loops, the start-up and the accuracy runs
-were not repeated at the crossings.
+One row is missed at a crossing only: the trip offset at ff_low, where the half
+step over the delivered output shrinks to 0.19 percent (0.09 percent before
+the park's floor device, whose gate current raises every VBN copy a little).
+Its cause has not been analysed yet, and it stands in ``signoff/pending``. The
+net current into VCP, missed at ff_low before (91 pA), now reads 37 pA after
+the sense copy was halved. The stability of the follower and node-B loops, the
+start-up and the accuracy runs were not repeated at the crossings.

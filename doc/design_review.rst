@@ -45,7 +45,7 @@ single corner or another run is named.
      - medium
      - Comparator reference half a step high (100.5 nA).
      - decide.trip_err_pct (ideal +0.5, the trip found on a ramp with the equaliser pulsed); planted fault no_half_step
-     - Met at every corner (0.36 to 0.51 percent); the planted fault that drops the half step is caught (-0.10 to 0.05 percent). At the ff_low crossing it reads 0.09 percent (listed).
+     - Met at every corner (0.45 to 0.53 percent); the planted fault that drops the half step is caught (-0.10 to 0.05 percent). At the ff_low crossing it reads 0.19 percent (listed).
    * - R5
      - Untrimmed gain 0.86 saturates the code silently.
      - medium
@@ -93,7 +93,7 @@ single corner or another run is named.
      - high
      - Offset trim kosa_ztrim at X (-16 to +15 nA, 1 nA steps on a private bias line), set by kosa_cal from the difference of the two polarities' codes, first by a coarse pass and then by the fine one.
      - mismatch at 20, 50 and 100 nA peak (rows mismatch_20n, mismatch_50n, mismatch_limit, error_mismatch)
-     - Met. After trim the worst of the ten seeds reads 5.66 percent at 20 nA, 2.44 percent at 50 nA and 1.33 percent at 100 nA, and no seed raises LIMIT. It took three attempts (design notes); the last one halved the half-gain mismatch (N6).
+     - Met at 50 and 100 nA (worst seed 3.65 and 1.23 percent). The third attempt (design notes) met all three rows with 5.66 percent at 20 nA and no LIMIT, but the cell changes since then drew new devices for every seed, and now seed 2 reads 6.37 percent at 20 nA and seed 1 raises LIMIT with the offset trim at its end (listed, design note "New draws in the mismatch run").
    * - L2
      - The leakage rows measured the output units' own current at VSG = 0 (579 pA at code 0, fast_hot).
      - medium
@@ -158,7 +158,7 @@ Review of the offset calibration
      - Where the untrimmed gain sits near the edge of the output trim range (0.87 or 1.19), a coarse code clips, the offset estimate is short, and LIMIT rises.
      - medium
      - Not fixed. An estimate from the unclipped polarity alone was suggested.
-     - No mismatch seed raises LIMIT since the negative-half mirror was enlarged, but the case at the range edge stands (listed).
+     - Open (listed). With the devices drawn after this round's cell changes, mismatch seed 1 has an input offset of about 15 nA, its coarse codes clip, and it raises LIMIT.
    * - A3
      - The loaded code is still rounded twice (as L6), and any offset left after the coarse pass splits the codes more often.
      - medium
@@ -205,7 +205,7 @@ Findings of our own
    * - N6
      - The difference of the two polarities' codes holds the rectifier's half-gain mismatch as well as the offset, and one amplitude can't tell them apart. A seed with 8 percent between the halves and 10 nA of offset came out 4.6 nA over-corrected and read low at 20 nA.
      - mismatch at 20 nA
-     - Reduced: the negative half's lower mirror pair went from 2 to 8 um2 a device, which halves its sigma. Still part of the 5.66 percent worst seed.
+     - Reduced: the negative half's lower mirror pair went from 2 to 8 um2 a device, which halves its sigma. Still part of the worst seed (6.37 percent at 20 nA, listed).
    * - N7
      - Extra gate area on the rectifier's VBP line slows its input amplifier (47 um2 cost 2.5 percent of mean square at 50 nA and 1 MHz).
      - rectifier.ms_ratio_50n_1m
@@ -225,8 +225,8 @@ Findings of our own
    * - N11
      - With a 200 nA peak sine on the electrode through calibration, V(IIN) goes below VSS at slow_cold, because the park follows G, which the rectifier's loop pulls down after each chop change.
      - accuracy.iin_rail_mv
-     - See the design note "IIN park with a live electrode" and signoff/pending.
+     - Met: 61 mV at slow_cold, 97 mV at typ and 152 mV at fast_hot. A floor device XMpl on VBN holds IP above VSS when the follower lets go (design note "IIN park with a live electrode", three attempts). The cause, the ICAL pin charging past X while it floats, is still there.
    * - N12
      - A whole CI run took about 47 minutes on 8 cores, against the 30 that the specification aims at. Two thirds of the time was the converter's calibration transients on 780 MOS instances.
      - the CI run
-     - Calibration sessions and the start-up run at reltol 1e-3, which reached the same codes; the sine calibration folded into the accuracy bench; fewer fingers in kosa_lpf and kosa_ztrim (design note "Calibration sessions at reltol 1e-3").
+     - The mismatch run's calibrations at reltol 1e-3, which reached the same codes; the sine calibration folded into the accuracy bench; the unused DC trip sweep dropped; fewer fingers in kosa_lpf and kosa_ztrim (design note "Calibration sessions at reltol 1e-3"). The clean-clone CI run now takes 1,790 s.

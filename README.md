@@ -29,50 +29,54 @@ every converter bench simulates them as their extracted layouts.
 ## Results
 
 Every figure below comes from `signoff run` on the configurations in
-`signoff/`, run whole by `.ci/run` from a clean clone (about 47 minutes on
-8 cores). kosa_sqdiv, kosa_lpf and
-kosa_trim are simulated as their extracted layouts (Magic, capacitance only) in
-every converter bench; every other block is its schematic with estimated wire
-loads. Nothing comes from a model, which is not built yet. Corners: typ (tt,
-1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), fast_hot (ff, 1.32 V, 70 C). The
-worst corner is given where a row holds at every corner.
+`signoff/`, run whole by `.ci/run` from a clean clone (1,790 s on 8 cores).
+kosa_sqdiv, kosa_lpf and kosa_trim are simulated as their extracted layouts
+(Magic, capacitance only) in every converter bench; every other block is its
+schematic with estimated wire loads. Nothing comes from a model, which is not
+built yet. Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C),
+fast_hot (ff, 1.32 V, 70 C). The worst corner is given where a row holds at
+every corner. The accuracy run calibrates with a 200 nA peak, 50 kHz sine on
+the electrode, so every accuracy figure is read at a code found with the
+electrode live.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| error_100k_typ: error after trim, 100 kHz, 20 to 200 nA peak | at most 4 % | 3.38 % | typ | met, drawn blocks extracted |
-| error_100k: the same at every corner | at most 6 % | 3.40 % | slow_cold | met, drawn blocks extracted |
-| error_1m: error after trim, 1 MHz, 50 nA peak | at most 15 % | 12.9 % | slow_cold | met, drawn blocks extracted |
-| error_100k_stretch: 4 % at every corner (stretch) | at most 4 % | 3.40 % | slow_cold | met, gates nothing |
-| error_2m_stretch: 2 MHz, 100 nA peak (stretch) | at most 15 % | 22.6 % | slow_cold (14.6 % at typ) | missed, gates nothing |
-| ripple_50k: 50 kHz, 200 nA peak | at most 10 % | 6.10 % | typ | met |
+| error_100k_typ: error after trim, 100 kHz, 20 to 200 nA peak | at most 4 % | 3.81 % | typ | met, drawn blocks extracted |
+| error_100k: the same at every corner | at most 6 % | 3.81 % | typ (3.62 % slow_cold, 1.60 % fast_hot) | met, drawn blocks extracted |
+| error_1m: error after trim, 1 MHz, 50 nA peak | at most 15 % | 10.9 % | slow_cold | met, drawn blocks extracted |
+| error_100k_stretch: 4 % at every corner (stretch) | at most 4 % | 3.81 % | typ | met, gates nothing |
+| error_2m_stretch: 2 MHz, 100 nA peak (stretch) | at most 15 % | 20.8 % | slow_cold (12.4 % at typ) | missed, gates nothing |
+| ripple_50k: 50 kHz, 200 nA peak | at most 10 % | 6.35 % | fast_hot | met |
 | startup_leave: reset to 10 nA from a zero filter | at most 3000 us | 14.9 us | slow_cold | met |
-| startup_final: 100 nA DC, 2.95 to 3 ms | at most 3 % | 1.92 % | fast_hot | met |
-| error_mismatch: 100 nA peak, 10 fixed seeds | at most 6 % | 1.33 % | typ, sample 10 | met |
-| mismatch_20n: the same seeds at 20 nA peak | at most 6 % | 5.66 % | typ, sample 5 | met |
-| mismatch_50n: the same seeds at 50 nA peak | at most 6 % | 2.44 % | typ, sample 10 | met |
-| mismatch_limit: seeds that raise LIMIT | 0 | 0 | typ | met |
-| error_untrimmed: 100 nA before trim (stretch) | none | 1.4 to 14.7 % | typ, 10 seeds | reported |
+| startup_final: 100 nA DC, 2.95 to 3 ms | at most 3 % | 1.37 % | fast_hot | met |
+| error_mismatch: 100 nA peak, 10 fixed seeds | at most 6 % | 1.23 % | typ, sample 2 | met |
+| mismatch_20n: the same seeds at 20 nA peak | at most 6 % | 6.37 % | typ, sample 2 (the other nine within 4.8 %) | pending |
+| mismatch_50n: the same seeds at 50 nA peak | at most 6 % | 3.65 % | typ, sample 2 | met |
+| mismatch_limit: seeds that raise LIMIT | 0 | 1 | typ, sample 1 (offset trim at its end) | pending |
+| error_untrimmed: 100 nA before trim (stretch) | none | 0.9 to 13.9 % | typ, 10 seeds | reported |
 | power: 200 nA peak, comparator gated, logic idle | at most 8 uW | 3.92 uW | typ | met |
-| rect_phase_margin: input loop, Tian's method at 0 and +-200 nA | at least 45 deg | 73.3 deg | fast_hot | met |
-| follower_phase_margin, nodeb_phase_margin | at least 45 deg | 83.4 deg, 63.8 deg | slow_cold, typ | met where the loop has gain |
+| rect_phase_margin: input loop, Tian's method at 0 and +-200 nA | at least 45 deg | 73.5 deg | fast_hot | met |
+| stability_step_check: overshoot of a 2 nA step on +200 nA | at most 25 % | 6.2 % | fast_hot | met |
+| stability_step_agree: two-pole margin from the step against Tian's | at most 5 deg | 0.48 deg | slow_cold | met |
+| follower_phase_margin, nodeb_phase_margin | at least 45 deg | 84.0 deg, 63.8 deg | slow_cold, typ | met where the loop has gain |
 | loops_gain: bias points with no loop gain | 0 | 2 | slow_cold, fast_hot | pending (follower amplifier at its rail at +-200 nA) |
 | decide_wrong: comparator decisions one period after a change | 0 | 0 | all corners | met |
-| trip_offset: delivered output at the trip over 100 nA, less one | 0.2 to 0.8 % | 0.36 to 0.51 % | all corners | met (0.09 % at the ff_low crossing, listed) |
-| trim steps, codes 0 to 31 | 0.8 to 1.2 % | 0.997 to 1.001 % | all corners | met, trim extracted |
-| iin_park_rail: V(IIN) inside the rails while parked, 100 nA DC | at least 0 mV | 113 mV | slow_cold | met |
-| iin_park_rail_sine: the same with a 200 nA, 50 kHz sine | at least 0 mV | -15 mV | slow_cold | pending |
-| startup_sine_err: calibration with that sine on the electrode | at most 6 % | 0.69 % | fast_hot | met |
+| trip_offset: delivered output at the trip over 100 nA, less one | 0.2 to 0.8 % | 0.45 to 0.53 % | all corners | met |
+| trim steps, codes 0 to 31 | 0.8 to 1.2 % | 0.998 to 1.001 % | all corners | met, trim extracted |
+| iin_park_rail: V(IIN) inside the rails while parked, 100 nA DC | at least 0 mV | 122 mV | slow_cold | met |
+| iin_park_rail_sine: the same with a 200 nA, 50 kHz sine | at least 0 mV | 61 mV | slow_cold | met |
 | leak_out_code0, leak_out_code31: switch leakage into OUT | at most 50 pA | 20 pA, 35 pA | fast_hot | met |
+| leak_vcp: net current into VCP, injector idle | at most 50 pA | 29 pA | slow_cold | met, lpf extracted |
 | leak_x | at most 50 pA | 14 pA | fast_hot | met |
-| rect_ms_50n_1m, rect_half_mismatch | at least 0.85, at most 2 % | 0.966, 0.91 % | typ, slow_cold | met |
+| rect_ms_20n_100k, rect_ms_50n_1m | 0.98 to 1.02, at least 0.85 | 1.016, 1.009 | fast_hot | met |
+| rect_half_mismatch | at most 2 % | 1.16 % | slow_cold | met |
 | accuracy_extracted: drawn blocks simulated as extracted | 3 | 3 | every corner | met |
 | kosa_trim trim_block_step (block alone, extracted) | 0.8 to 1.2 % | 0.997 to 1.001 % | all corners | met, DRC and LVS clean, SIGNOFF PASS |
 | kosa_sqdiv sqdiv_law (block alone, extracted) | at most 0.8 % | 1.75 % | fast_hot | pending, DRC and LVS clean |
-| kosa_lpf lpf_copy_ratio (block alone, extracted) | at most 1 % | 2.02 % | fast_hot | pending, DRC and LVS clean |
+| kosa_lpf lpf_copy_ratio (block alone, extracted) | at most 1 % | 2.09 % | fast_hot | pending, DRC and LVS clean |
 | own rule check: LU.b and wide-metal spacing on the three drawn blocks | 0 | 0, 0 | | met |
 | planted faults: no_half_step, swapped_equaliser, trim_missing_via | caught | caught | | met |
-| headroom_vds, headroom_amp_rail, loop_law | 0 mV, 100 mV, 0.8 % | -282 mV, 0.9 mV, 7.1 % | slow_cold, slow_cold, fast_hot | pending |
-| rect_ms_20n_100k, leak_vcp | 0.98 to 1.02, 50 pA | 1.085, 52 pA | fast_hot, typ | pending |
+| headroom_vds, headroom_amp_rail, loop_law | 0 mV, 100 mV, 0.8 % | -278 mV, 3.6 mV, 4.1 % | slow_cold, slow_cold, fast_hot | pending |
 | model_agreement, logic_bench, logic_reset, flow_violations, flow_slack | | not built | | pending |
 
 The open rows and parts, with their best figures, are in `signoff/pending`,
