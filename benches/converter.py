@@ -281,14 +281,14 @@ def converter_run(name, cases, untrimmed=(), electrode=None, calibration_options
     and the settled mean of I(OUT), both over whole periods.
     """
     vdd = float(environment()["SIGNOFF_VDD"])
-    amplitude, frequency = electrode or (0.0, 100e3)
     control = CALIBRATE.format(end=CAL_END, at=CAL_END - 5e-6, vdd=vdd, fingerprint=FINGERPRINT,
                                electrode=PARK.format(half=vdd / 2, end=CAL_END, vdd=vdd) if electrode else "")
+    bench = BENCH
     if electrode:
         control = "save v(iin) v(cal)\n" + control
-    calibration = run(f"{name}_cal", deck(f"{name}: calibration by kosa_cal",
-                                          electrode_param(amplitude, frequency),
-                                          control, options=calibration_options))
+        bench = electrode_param(*electrode)
+    calibration = run(f"{name}_cal", deck(f"{name}: calibration by kosa_cal", bench, control,
+                                          options=calibration_options))
     code = int(round(printed(calibration, "code")))
     offset = int(round(printed(calibration, "offset")))
 
