@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include mk/rtl.mk
 
-.PHONY: all converter test unit layout rules signoff crossings clean
+.PHONY: all converter test unit layout rules signoff crossings flow clean
 
 GDS := build/gds/kosa_sqdiv.gds build/gds/kosa_lpf.gds build/gds/kosa_trim.gds
 
@@ -56,6 +56,10 @@ crossings: rtl layout
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner 2>&1 | head -1 | tee -a build/crossings/results.txt; \
 	done; done
+
+# calibration logic through the stock OpenROAD flow on sg13g2_stdcell
+flow:
+	bash flow/run.sh build/flow
 
 clean:
 	rm -rf build

@@ -292,6 +292,32 @@ def converter_run(name, cases, untrimmed=(), electrode=None, calibration_options
     code = int(round(printed(calibration, "code")))
     offset = int(round(printed(calibration, "offset")))
 
+    held, output = held_run(name, code, offset, cases, untrimmed)
+
+    # both sessions must see the same mismatch draw. The bias lines are read 9 us into
+    # the calibration and into the first held case, where both have settled from an
+    # operating point that may have needed ngspice's transient fallback. A new draw moves them by
+    # a few hundred uV, while solver tolerance and the electrode's sine during calibration
+    # moved them by up to about 45 uV in the runs compared.
+    for node in ("fp_vbn", "fp_vbp"):
+        first, second = printed(calibration, node), printed(output, node)
+        if abs(first - second) > 100e-6:
+            raise SimulationError(f"the two sessions drew different devices ({node} {first} and {second})")
+
+    result = {"code": code, "offset": offset, "limit": int(round(printed(calibration, "limit"))), **held}
+    if electrode:
+        result["iin_rail_mv"] = printed(calibration, "iin_rail_mv")
+    if printed(calibration, "done") < 0.5:
+        raise SimulationError("calibration did not finish")
+    return result
+
+
+def held_run(name, code, offset, cases, untrimmed=()):
+    """Each (amplitude, frequency) case at a held code and offset trim, then the untrimmed cases.
+
+    Returns the cases and the untrimmed cases, each with the true RMS of the electrode current
+    and the settled mean of I(OUT) over whole periods, and the session's output.
+    """
     control = []
     plans = []
 
@@ -314,21 +340,7 @@ def converter_run(name, cases, untrimmed=(), electrode=None, calibration_options
             add_case(amplitude, frequency, True)
     output = run(name, deck(f"{name}: kosa_core at a held code", BENCH, "\n".join(control), logic=False))
 
-    # both sessions must see the same mismatch draw. The bias lines are read 9 us into
-    # the calibration and into the first held case, where both have settled from an
-    # operating point that may have needed ngspice's transient fallback. A new draw moves them by
-    # a few hundred uV, while solver tolerance and the electrode's sine during calibration
-    # moved them by up to about 45 uV in the runs compared.
-    for node in ("fp_vbn", "fp_vbp"):
-        first, second = printed(calibration, node), printed(output, node)
-        if abs(first - second) > 100e-6:
-            raise SimulationError(f"the two sessions drew different devices ({node} {first} and {second})")
-
-    result = {"code": code, "offset": offset, "limit": int(round(printed(calibration, "limit"))), "cases": [], "untrimmed": []}
-    if electrode:
-        result["iin_rail_mv"] = printed(calibration, "iin_rail_mv")
-    if printed(calibration, "done") < 0.5:
-        raise SimulationError("calibration did not finish")
+    result = {"cases": [], "untrimmed": []}
     folder = Path(environment()["SIGNOFF_DIR"])
     for plan in plans:
         table = waves.read_table(folder / plan["file"], ["iel", "iout"])
@@ -339,7 +351,7 @@ def converter_run(name, cases, untrimmed=(), electrode=None, calibration_options
         entry = {"amplitude": plan["amplitude"], "frequency": plan["frequency"], "true": true,
                  "measured": measured, "error": 100.0 * (measured - true) / true}
         result["untrimmed" if plan["untrimmed"] else "cases"].append(entry)
-    return result
+    return result, output
 
 
 def report(result, stream=sys.stdout):
