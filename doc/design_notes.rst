@@ -604,3 +604,40 @@ about two codes a nA, clip at the ends of the output trim (A2). A 2 nA step of
 the offset trim was tried on the logic alone with a behavioural testbench and
 not taken, because the coarse pass still clips beyond about 15 nA, so a wider
 trim alone does not reach the larger offsets. Both rows are listed as open.
+
+Model parameters from the converter in place
+--------------------------------------------
+
+The model's gains, squarer constant and copy ratio are read from kosa_core in
+place at DC electrode levels, so that every block sees its real neighbours.
+DC sweeps failed there: gmin and source stepping at the top of a sweep found
+the loop's zero state, and the transient operating point stopped with a time
+step too small. The levels are now a staircase in one transient from a zero
+filter state, each held for eight time constants of the loop. With 300 nA DC
+on the electrode the positive half collapsed at typ (r of 1.8 nA, the drain
+margin of L4), so the tables stop at 200 nA, the largest peak of the
+specification.
+
+The comparator's trip was first found by a DC sweep of the calibration current
+with EQ low. It read -4.2 percent at slow_cold against +0.45 to +0.53 percent
+from the pulsed trip of the decide bench, and at fast_hot the operating points
+near the trip took 28 minutes. The trip is now found as the decide bench finds
+it, on a slow ramp with EQ pulsed. That version has not been run at every
+corner yet.
+
+The first model, with the rectifier's static tables and no squarer dynamics,
+read +0.6 percent at 20 nA peak and 100 kHz at typ where the transistors read
+about 3.4 percent lower. The rectifier alone delivers the ideal mean square
+there (1.004), but kosa_sqdiv alone, fed a rectified 20 nA sine at 100 kHz,
+gives a mean Isq 4.6 percent under its value at the sine's RMS. Its input node
+follows r with the weak-inversion time constant C n UT / r, which the model now
+carries as one charge fitted to that run. The agreement with it has not been
+measured yet.
+
+Reset of the model's top at time zero
+-------------------------------------
+
+The model's top first set its reset low in the declaration and released it at
+5 us. Icarus gives no negative edge at time zero, so kosa_cal was never reset,
+its outputs stayed unknown and the run waited for DONE forever. The reset now
+falls after time zero, as the converter benches already do it.

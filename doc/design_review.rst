@@ -50,8 +50,8 @@ single corner or another run is named.
      - Untrimmed gain 0.86 saturates the code silently.
      - medium
      - Nominal untrimmed gain aimed at 1.00 to 1.04, LIMIT raised when a search saturates.
-     - mismatch.err_untrimmed_pct, mismatch.limit; logic bench not built yet
-     - Partly covered. LIMIT is now also raised by the offset pass (A2); the logic bench is pending.
+     - mismatch.err_untrimmed_pct, mismatch.limit; logic.bench_failures (untrimmed gains 0.80 to 1.25, with 0.002 steps at the range edges)
+     - LIMIT rises exactly when a fine code ends at 0 or 31 or the offset trim saturates, in every one of the 274 calibrations of the logic bench. LIMIT is also raised by the offset pass (A2).
    * - R6
      - fast_hot, 20 nA peak: off devices on OUT and VCP leak 0.2 to 0.5 nA.
      - medium
@@ -121,9 +121,9 @@ single corner or another run is named.
    * - L6
      - The loaded code is rounded twice and lies -0.5 to +1 LSB from the ideal mean.
      - medium
-     - Not fixed yet: it needs one more comparison at the candidate code inside the 84 periods.
-     - logic bench around the model (not built yet)
-     - Open, listed.
+     - Not fixed yet: two rounded searches can't tell which neighbour is nearer, so it needs one more comparison at a half step inside the 84 periods.
+     - logic.bench_failures (tb/kosa_cal_tb.sv: kosa_cal around the real-number model, 274 calibrations over untrimmed gains 0.80 to 1.25 with input offset, comparator offset and unequal halves)
+     - Open, listed. 29 loaded codes lie more than half an LSB (plus the half step's departure from half an LSB) from the ideal mean, up to +1.37 LSB; 15 of them are the double rounding alone, 6 have a fine search clipped at the edge of the range (A2) and 8 a saturated offset trim.
    * - L7
      - The squarer's cascode diode Mcc is not saturated at small currents, so its gain depends on level.
      - medium
