@@ -51,6 +51,9 @@ echo "final_err_pct = $&final_err_pct"
 let final_na = 1e9*final
 echo "final_na = $&final_na"
 
+* output against time, for the datasheet's start-up curve
+wrdata startup_wave.txt i(vprobe) i(vload) v(cal)
+
 * IIN stays inside the rails from the rise of CAL, when it is parked, to the end
 * Before CAL rises, IIN is on X while the loop starts.
 let half = v(vdd)[0]/2

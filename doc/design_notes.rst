@@ -641,3 +641,67 @@ The model's top first set its reset low in the declaration and released it at
 5 us. Icarus gives no negative edge at time zero, so kosa_cal was never reset,
 its outputs stayed unknown and the run waited for DONE forever. The reset now
 falls after time zero, as the converter benches already do it.
+
+Chopping within a fine trial (tried, not taken)
+-----------------------------------------------
+
+Two searches that each round to a whole code can't round their mean: halves
+ideal at 10.30 and 10.90 need 11, halves at 10.10 and 10.70 need 10, and both
+pairs give the same decisions at every whole code. We tried a fine pass that
+toggles CHOP every period, so that the filter carries the RMS of both halves,
+with one search per bit and the comparator's window spread over one whole
+chopping cycle (the second half of period 8 to the first half of period 10 of
+each bit, EQ left out of periods 9 and 10). The RTL was written for it.
+
+Before the logic was run on transistors, kosa_core was run in place at typ,
+drawn blocks extracted, with CAL high and CHOP toggling every 31.25 us. The
+squarer's output then averaged 104.6 nA, against 100.1 nA for the two halves
+held apart, and the mean of r^2 was 1.229 times their mean square. The cause
+is the switch. After each fall of CHOP, ICAL floats for about 2 us until DIR
+closes, so r falls to 4 to 8 nA, and then the charge collected on the ICAL pin
+comes out as a spike of up to 1.1 uA. The mean of r is kept (99.3 nA), but the
+squarer squares the spike. The filter's output carries the mean of Isq, so
+every search would have trimmed the output about 4.5 percent low, nine times
+the half LSB that the scheme was meant to win. Slower chopping only divides the error by the number of periods between
+edges, and an edge inside the comparator's window costs about one LSB through
+the filter's response to the spike. So the per-polarity searches stay, with
+the double rounding listed (loaded_code_rounding). A switch that never lets
+ICAL float would make the scheme usable, and it has not been built.
+
+Logic bench blind to the offset trim
+------------------------------------
+
+A copy of kosa_cal whose offset trim never moves gave 288 failed checks, fewer
+than the real RTL's 303. The bench took its ideal codes at the offset trim
+that the RTL had loaded, and judged LIMIT from the RTL's own estimate, so a
+wrong offset trim simply moved the target. The bench now works from the
+planted part alone. It finds the offset code that balances the two halves and
+the code of their RMS there, requires LIMIT exactly when either lies outside
+its trim range (with a band at the ends, where LIMIT is raised by design when
+a search ends at 0 or 31), requires each half within one LSB of their mean at
+the loaded offset trim, and checks the loaded code against the RMS of both
+halves. The planted fault offset_sign, which adds the estimate instead of
+removing it, gives 108 failures against 19 for the real RTL, 35 of them halves
+apart at the loaded offset trim.
+
+The EQ schedule was also stated three ways. kosa_cal pulses EQ in the first
+half of periods 1 to 83, the bench expected 0 to 82, and the README said every
+period. Neither period 0 nor period 83's sample is used by a decision, so the
+RTL was kept, and the bench and the README now say periods 1 to 83.
+
+Flow timed both corners on one extraction
+-----------------------------------------
+
+The flow script timed the slow and fast Liberty corners on the same
+6_final.spef, printed unannotated nets without failing, and constrained COMP
+and rst_n as synchronous inputs with hold checks. The worst hold slack, 0.062
+ns at the fast corner, was rst_n's removal. Each corner is now extracted in
+its own OpenROAD session from 6_final.odb with the platform's OpenRCX rules,
+scaled by 1.11 at the slow corner and 0.89 at the fast one (IHP's max and min
+RC lie about 11 percent either side of nominal), and the script checks that
+the scaling was applied and that the two SPEF files differ. A loaded net
+without parasitics fails the run. COMP and rst_n keep a bound through
+set_max_delay -ignore_clock_latency (one period for COMP, half a period for
+rst_n, because one flop is clocked on the falling edge) and lose their hold
+checks. The worst slack is now 0.174 ns, hold at the fast corner on a period
+counter flop.

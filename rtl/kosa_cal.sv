@@ -58,9 +58,9 @@ module kosa_cal (
         if (!rst_n)     sample <= 1'b0;
         else if (!done) sample <= comp;
 
-    // Equalise the comparator for the first half of every calibration period, so that a trial
-    // never starts from the rail that the previous one left. The pulse starts on the rising edge
-    // and ends on the falling edge, and the last period before done has none.
+    // Equalise the comparator for the first half of periods 1 to 83, so that a trial never
+    // starts from the rail that the previous one left. The pulse starts on the rising edge and
+    // ends on the falling edge. Period 0 has none, because cal rises at its start.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) change_rise <= 1'b0;
         else        change_rise <= change_rise ^ (cal && !done && period != FINISH - 1);

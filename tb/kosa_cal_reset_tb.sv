@@ -15,8 +15,8 @@ module kosa_cal_reset_tb;
     localparam logic [14:0] RESET_VALUE = {5'd16, 5'd16, 5'b00000};
 
     // failure kinds
-    localparam int UNKNOWN = 0, VALUE = 1, START = 2, FINISH = 3;
-    localparam int KINDS = 4;
+    localparam int UNKNOWN = 0, VALUE = 1, START = 2, FINISH = 3, REPEAT = 4;
+    localparam int KINDS = 5;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
@@ -52,6 +52,10 @@ module kosa_cal_reset_tb;
     int    samples;
     int    resets;
     real   cal_time;
+    bit    first_done;
+    logic [10:0] first_result;
+    int    first_period;
+    int    repeats;
 
     wire [14:0] outputs = {trim, offset, cal, chop, equalise, done, limit};
 
@@ -76,6 +80,24 @@ module kosa_cal_reset_tb;
 
     always @(posedge cal) cal_time = $realtime;
 
+    // Every calibration after a reset must load what the one from power-up loaded, at the same
+    // period.
+    task automatic check_repeat(input string name);
+        int period;
+        period = $rtoi(($realtime - cal_time) / CLOCK_NS);
+        if (!first_done) begin
+            first_done = 1'b1;
+            first_result = {trim, offset, limit};
+            first_period = period;
+        end else begin
+            repeats++;
+            if ({trim, offset, limit} !== first_result || period != first_period)
+                fail(REPEAT, $sformatf("trim %0d offset %0d limit %b at period %0d against %0d, %0d, %b at %0d, %s",
+                                       trim, offset, limit, period, first_result[10:6], first_result[5:1],
+                                       first_result[0], first_period, name));
+        end
+    endtask
+
     // reset, off the clock edges, then the calibration that follows it, to DONE when asked
     task automatic pulse(input string name, input real hold_ns, input bit follow);
         moment = name;
@@ -97,7 +119,10 @@ module kosa_cal_reset_tb;
                 #1.0;
             end
             if (done !== 1'b1) fail(FINISH, $sformatf("no DONE by period %0d, %s", DONE_PERIOD + LATE_PERIODS, name));
-            else sample("at DONE");
+            else begin
+                sample("at DONE");
+                check_repeat(name);
+            end
         end
     endtask
 
@@ -123,6 +148,7 @@ module kosa_cal_reset_tb;
         kind_name[VALUE] = "output off its reset value while reset is held";
         kind_name[START] = "CAL late after reset";
         kind_name[FINISH] = "calibration after reset";
+        kind_name[REPEAT] = "codes or DONE period unlike the power-up calibration's";
 
         // model at one gain with an input offset and unequal halves
         for (int k = 0; k < LEVELS; k++) begin
@@ -165,10 +191,13 @@ module kosa_cal_reset_tb;
         repeat (10) @(posedge clk);
         #1.0;
 
-        if (resets != RESETS || samples < FOLLOWED * 2 * DONE_PERIOD)
-            fail(FINISH, $sformatf("%0d resets of %0d and %0d samples", resets, RESETS, samples));
+        if (resets != RESETS || samples < FOLLOWED * 2 * DONE_PERIOD || repeats != FOLLOWED - 1)
+            fail(FINISH, $sformatf("%0d resets of %0d, %0d samples and %0d repeated calibrations", resets, RESETS,
+                                   samples, repeats));
 
         $display("# %0d resets, %0d output samples", resets, samples);
+        $display("# %0d calibrations after a reset against the power-up one: trim %0d, offset %0d, limit %b, DONE at period %0d",
+                 repeats, first_result[10:6], first_result[5:1], first_result[0], first_period);
         failed = 0;
         for (int kind = 0; kind < KINDS; kind++)
             if (failures[kind] > 0) begin

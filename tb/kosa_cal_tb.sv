@@ -28,13 +28,13 @@ module kosa_cal_tb #(
     localparam int LATE_PERIODS = 40;
     localparam int QUIET_PERIODS = 100;
 
-    // A decision whose output lies within GUARD of the threshold, in LSB, may go either way,
-    // so LIMIT is accepted either way there.
+    // An output within GUARD of a threshold, in LSB, may be decided either way, so the halves'
+    // spread at the loaded offset trim is allowed that much more than one LSB.
     localparam real GUARD = 0.02;
 
     // failure kinds
-    localparam int CODE = 0, SCHEDULE = 1, LIMIT = 2, CHOP = 3, EQ = 4, QUIET = 5, CASES = 6;
-    localparam int KINDS = 7;
+    localparam int CODE = 0, SCHEDULE = 1, LIMIT = 2, CHOP = 3, EQ = 4, QUIET = 5, OFFSET = 6, CASES = 7;
+    localparam int KINDS = 8;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
@@ -145,47 +145,52 @@ module kosa_cal_tb #(
         return 1'b0;
     endfunction
 
+    // CAL rises with period 0, and the equaliser's first pulse comes one period later.
     function automatic logic equalise_at(input int period);
-        return period < DONE_PERIOD - 1;
+        return period >= 1 && period < DONE_PERIOD;
     endfunction
 
-    // The code at which one polarity's delivered output equals the reference plus the
-    // comparator's own offset, at this offset trim, from the model's flat tables.
-    function automatic real ideal_code(input bit negative, input logic [4:0] offset_code);
+    // One polarity's settled output at trim gain 1 and this offset trim, from the planted
+    // parameters and the model's flat tables.
+    function automatic real half_output(input bit negative, input real offset_code);
         real x;
         real gain;
         real r;
-        real delivered;
         x = (negative ? -converter.cal_neg : converter.cal_pos) + converter.input_offset
-          + converter.offset_step * ($itor(offset_code) - 16.0);
+          + converter.offset_step * (offset_code - 16.0);
         gain = x >= 0.0 ? converter.gain_pos[0] : converter.gain_neg[0];
         r = $sqrt((gain * x) ** 2 + converter.r_floor ** 2);
-        delivered = converter.copy_ratio[0] * converter.k_square[0] ** (1.0 / converter.exponent) * r;
-        return 100.0 * REFERENCE * (1.0 + converter.comp_offset) / delivered - 84.0;
+        return converter.copy_ratio[0] * converter.k_square[0] ** (1.0 / converter.exponent) * r;
     endfunction
 
-    // The half step puts the threshold at 1.005 times the ideal output, so a search ends on
-    // the largest code at or below this position.
-    function automatic real position(input real code);
-        return (1.0 + HALF_STEP) * (84.0 + code) - 84.0;
+    // The code at which an output equals the reference plus the comparator's own offset.
+    function automatic real code_for(input real output_at_unity);
+        return 100.0 * REFERENCE * (1.0 + converter.comp_offset) / output_at_unity - 84.0;
     endfunction
 
-    function automatic int landing(input real at);
-        int code;
-        code = $rtoi($floor(at));
-        return code < 0 ? 0 : code > 31 ? 31 : code;
+    function automatic real half_code(input bit negative, input real offset_code);
+        return code_for(half_output(negative, offset_code));
     endfunction
 
-    function automatic int half_up(input int difference);
-        return difference >= 0 ? difference / 2 : -((1 - difference) / 2);
+    // The code for the RMS of both halves, which a symmetric signal sees.
+    function automatic real rms_code(input real offset_code);
+        return code_for($sqrt((half_output(1'b0, offset_code) ** 2 + half_output(1'b1, offset_code) ** 2) / 2.0));
     endfunction
 
-    // LIMIT from the two fine codes and the offset trim of the fine pass, as kosa_cal decides it
-    function automatic bit saturated(input int code_pos, input int code_neg, input int estimate);
-        int offset_final;
-        offset_final = estimate + half_up(code_neg - code_pos + 1);
-        return code_pos == 0 || code_pos == 31 || code_neg == 0 || code_neg == 31
-            || offset_final > 15 || offset_final < -15;
+    // The offset trim, as a real code, at which both halves need the same code. The positive
+    // half's code falls and the negative half's rises with the offset code.
+    function automatic real balanced_offset();
+        real low;
+        real high;
+        real middle;
+        low = -40.0;
+        high = 72.0;
+        repeat (60) begin
+            middle = (low + high) / 2.0;
+            if (half_code(1'b0, middle) > half_code(1'b1, middle)) low = middle;
+            else high = middle;
+        end
+        return (low + high) / 2.0;
     endfunction
 
     // model parameters, set while reset is held
@@ -240,9 +245,11 @@ module kosa_cal_tb #(
         real   mean;
         real   error;
         real   allowed;
-        int    estimate;
-        bit    may_clear;
-        bit    may_raise;
+        real   spread;
+        real   balance;
+        real   balanced_code;
+        bit    must_clear;
+        bit    must_raise;
 
         label = $sformatf("gain %.3f, input offset %+.0f nA, comparator %+.1f %%, halves %+.0f %%",
                           gain, input_offset * 1e9, own_offset * 100.0, split * 100.0);
@@ -335,39 +342,44 @@ module kosa_cal_tb #(
         end
         if (toggles > 0) fail(QUIET, toggles, $sformatf("%0d changes, first %s, at %s", toggles, first_toggle, label));
 
-        // loaded code against the ideal mean of the two halves (L6)
-        code_pos = ideal_code(1'b0, loaded_offset);
-        code_neg = ideal_code(1'b1, loaded_offset);
-        if (code_pos >= 0.0 && code_pos <= 31.0 && code_neg >= 0.0 && code_neg <= 31.0) begin
-            mean = (code_pos + code_neg) / 2.0;
+        // What the planted part needs: the offset code that balances the halves, and the code
+        // of the RMS of both there. A part is out of reach when that offset lies beyond the trim's
+        // +-15 codes or that code beyond 0 to 31. LIMIT is also raised, by design, when a search
+        // ends at 0 or 31, so near the ends of either range LIMIT may go either way.
+        balance = balanced_offset();
+        balanced_code = rms_code(balance);
+        must_clear = $abs(balance - 16.0) <= 14.5 && balanced_code >= 2.0 && balanced_code <= 29.0;
+        must_raise = $abs(balance - 16.0) > 16.5 || balanced_code < -1.0 || balanced_code > 32.0;
+        if (limit !== 1'b1 && limit !== 1'b0 || limit === 1'b1 && must_clear || limit === 1'b0 && must_raise)
+            fail(LIMIT, 1.0, $sformatf("LIMIT %b where the part needs offset code %.2f and code %.2f, loaded %0d and %0d, at %s",
+                                       limit, balance, balanced_code, loaded, loaded_offset, label));
+
+        // each half within one LSB of their mean at the loaded offset trim
+        code_pos = half_code(1'b0, $itor(loaded_offset));
+        code_neg = half_code(1'b1, $itor(loaded_offset));
+        if (limit === 1'b0) begin
+            spread = $abs(code_pos - code_neg) / 2.0;
+            if (spread > 1.0 + GUARD)
+                fail(OFFSET, spread, $sformatf("halves %.3f and %.3f at offset code %0d, balanced at %.2f, at %s",
+                                               code_pos, code_neg, loaded_offset, balance, label));
+        end
+
+        // loaded code against the code of the RMS of both halves, within half an LSB and the
+        // half step's departure from half an LSB (L6)
+        if (limit === 1'b0) begin
+            mean = rms_code($itor(loaded_offset));
             error = $itor(loaded) - mean;
             allowed = 0.5 + $abs(HALF_STEP * (84.0 + mean) - 0.5);
             codes_checked++;
             if (codes_checked == 1 || $abs(error) > worst_code) begin
                 worst_code = $abs(error);
-                worst_code_case = $sformatf("loaded %0d against %.3f (%.3f and %.3f), allowed %.3f, at %s",
+                worst_code_case = $sformatf("loaded %0d against %.3f (halves %.3f and %.3f), allowed %.3f, at %s",
                                             loaded, mean, code_pos, code_neg, allowed, label);
             end
             if ($abs(error) > allowed)
-                fail(CODE, $abs(error), $sformatf("loaded %0d against %.3f (%.3f and %.3f), allowed %.3f, at %s",
+                fail(CODE, $abs(error), $sformatf("loaded %0d against %.3f (halves %.3f and %.3f), allowed %.3f, at %s",
                                                   loaded, mean, code_pos, code_neg, allowed, label));
         end
-
-        // LIMIT against the codes the fine searches land on at the fine pass's offset trim
-        code_pos = position(ideal_code(1'b0, fine_offset));
-        code_neg = position(ideal_code(1'b1, fine_offset));
-        estimate = 16 - int'(fine_offset);
-        may_clear = 1'b0;
-        may_raise = 1'b0;
-        for (int p = -1; p <= 1; p += 2)
-            for (int n = -1; n <= 1; n += 2)
-                if (saturated(landing(code_pos + p * GUARD), landing(code_neg + n * GUARD), estimate))
-                    may_raise = 1'b1;
-                else
-                    may_clear = 1'b1;
-        if (limit === 1'b1 ? !may_raise : limit === 1'b0 ? !may_clear : 1'b1)
-            fail(LIMIT, 1.0, $sformatf("LIMIT %b with fine positions %.3f and %.3f, fine offset trim %0d, loaded %0d and %0d, at %s",
-                                       limit, code_pos, code_neg, fine_offset, loaded, loaded_offset, label));
 
         cases_run++;
     endtask
@@ -384,6 +396,7 @@ module kosa_cal_tb #(
         kind_name[CHOP] = "CHOP";
         kind_name[EQ] = "EQ";
         kind_name[QUIET] = "after DONE";
+        kind_name[OFFSET] = "halves apart at the loaded offset trim";
         kind_name[CASES] = "calibrations";
 
         // 0.80 to 1.25 in 0.01 steps, and 0.002 steps about each end of the trim range

@@ -139,9 +139,9 @@ periods of the 32 kHz clock from there.
 | 24 to 83 | fine pass, bits 4 to 0 with 12 periods each: 6 periods of each polarity, each with its own trial code |
 | 84 (2.625 ms) | CAL falls, TRIM takes the rounded mean of the two fine codes, the offset trim adds half their remaining difference, DONE rises, and LIMIT rises if a fine code ends at 0 or 31 or the offset trim saturates |
 
-During calibration EQ is high for the first half of every period, which shorts
-the comparator's input node to its first inverter's output, so that every trial
-starts from the trip point. COMP passes one flop and is taken into the search
+EQ is high for the first half of periods 1 to 83, which shorts the
+comparator's input node to its first inverter's output, so that every trial
+starts from the trip point. Period 0, at whose start CAL rises, has no pulse. COMP passes one flop and is taken into the search
 registers at the next rising edge. After DONE nothing toggles.
 
 ## Layout of the repository
