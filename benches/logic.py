@@ -6,14 +6,14 @@ import sys
 from pathlib import Path
 
 SOURCES = ["rtl/kosa_cal.sv", "model/kosa_rms_model.sv"]
-BENCHES = [("kosa_cal_tb", "bench_failures"), ("kosa_cal_reset_tb", "reset_unknowns")]
+BENCHES = [("kosa_cal_tb", ["bench_failures", "offset_failures"]), ("kosa_cal_reset_tb", ["reset_unknowns"])]
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def run(folder, top, figure):
+def run(folder, top, wanted):
     sources = [f"tb/{top}.sv"] + SOURCES
     missing = [path for path in sources if not Path(path).is_file()]
     if missing:
@@ -35,10 +35,13 @@ def run(folder, top, figure):
         raise BenchError(f"{top}: vvp exit {result.returncode} (see {log})")
     if "$finish called" not in text:
         raise BenchError(f"{top}: the run did not finish (see {log})")
-    values = re.findall(rf"^{figure} = (\d+)$", text, re.MULTILINE)
-    if len(values) != 1:
-        raise BenchError(f"{top}: {figure} printed {len(values)} times (see {log})")
-    return [line for line in text.splitlines() if line.startswith("# ")], int(values[0])
+    figures = {}
+    for figure in wanted:
+        values = re.findall(rf"^{figure} = (\d+)$", text, re.MULTILINE)
+        if len(values) != 1:
+            raise BenchError(f"{top}: {figure} printed {len(values)} times (see {log})")
+        figures[figure] = int(values[0])
+    return [line for line in text.splitlines() if line.startswith("# ")], figures
 
 
 def main():
@@ -51,16 +54,17 @@ def main():
         return 1
 
     status = 0
-    for top, figure in BENCHES:
+    for top, wanted in BENCHES:
         try:
-            notes, value = run(folder, top, figure)
+            notes, figures = run(folder, top, wanted)
         except (BenchError, OSError) as exc:
             print(f"logic failed: {exc}", file=sys.stderr)
             status = 1
             continue
         for note in notes:
             print(note)
-        print(f"{figure} = {value}")
+        for figure, value in figures.items():
+            print(f"{figure} = {value}")
     return status
 
 

@@ -435,6 +435,7 @@ module kosa_cal_tb #(
                 failed += failures[kind];
             end
         $display("bench_failures = %0d", failed);
+        $display("offset_failures = %0d", failures[OFFSET]);
         $finish;
     end
 
