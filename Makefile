@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include mk/rtl.mk
 
-.PHONY: all converter test unit layout rules signoff crossings flow clean
+.PHONY: all converter test unit layout rules signoff crossings flow maps clean
 
 GDS := build/gds/kosa_sqdiv.gds build/gds/kosa_lpf.gds build/gds/kosa_trim.gds
 
@@ -56,6 +56,16 @@ crossings: rtl layout
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner 2>&1 | head -1 | tee -a build/crossings/results.txt; \
 	done; done
+
+# model error maps at each corner into doc/, running the model bench where its parameters are missing
+maps: rtl layout
+	@for corner in typ slow_cold fast_hot; do \
+	  test -f $(or $(MAPS_DIR),build/maps)/$$corner/spec/model/$$corner/model_params.txt || \
+	  signoff sim $(or $(MODEL_CONFIG),signoff/kosa_rms.toml) model --corner $$corner \
+	    --out $(or $(MAPS_DIR),build/maps)/$$corner || exit 1; \
+	done
+	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install matplotlib
+	python3 benches/maps.py $(or $(MAPS_DIR),build/maps) doc
 
 # calibration logic through the stock OpenROAD flow on sg13g2_stdcell
 flow:

@@ -1,8 +1,8 @@
 `timescale 1ns / 1ps
 
 // Calibration of the model by kosa_cal on the 32 kHz clock, then sines at the code it found.
-// Each case starts from the filter at the sine's RMS and prints the mean output over
-// consecutive windows of whole periods, with the true RMS of the last one.
+// Each case starts from the sine's RMS operating point, settles, and prints the mean output
+// over consecutive windows of whole periods, with the true RMS of the last one.
 
 module kosa_rms_run;
 
@@ -29,9 +29,10 @@ module kosa_rms_run;
     int         result_file;
     real        amplitude;
     real        frequency;
+    real        step_ns;
+    real        settle_ns;
     real        window_ns;
     int         windows;
-    real        step_ns;
     real        start_ns;
     real        sum_out;
     real        sum_square;
@@ -64,17 +65,22 @@ module kosa_rms_run;
         $display("offset = %0d", $signed({1'b0, offset}) - 16);
         $display("limit = %0d", limit);
 
-        // sines, one case a line: amplitude, frequency, window, number of windows
+        // sines, one case a line: amplitude, frequency, step, settling time, window, number of windows
         case_file = $fopen(cases, "r");
         if (case_file == 0) $fatal(1, "can't open %s", cases);
         result_file = $fopen(results, "w");
-        while ($fscanf(case_file, "%f %f %f %d", amplitude, frequency, window_ns, windows) == 4) begin
-            step_ns = 1e9 / frequency / 200.0;
-            if (step_ns > 50.0) step_ns = 50.0;
+        while ($fscanf(case_file, "%f %f %f %f %f %d", amplitude, frequency, step_ns, settle_ns, window_ns,
+                       windows) == 6) begin
             converter.step_ns = step_ns;
+            converter.x_electrode = amplitude / $sqrt(2.0);
+            converter.r_node = amplitude / $sqrt(2.0);
             converter.iout = amplitude / $sqrt(2.0);
             start_ns = $realtime;
-            $fwrite(result_file, "%g %g", amplitude, frequency);
+            $fwrite(result_file, "%g %g %g", amplitude, frequency, step_ns);
+            repeat ($rtoi(settle_ns / step_ns + 0.5)) begin
+                #(step_ns);
+                iin = amplitude * $sin(2.0 * PI * frequency * ($realtime - start_ns) * 1e-9);
+            end
             repeat (windows) begin
                 sum_out = 0.0;
                 sum_square = 0.0;
@@ -86,13 +92,19 @@ module kosa_rms_run;
                     sum_square = sum_square + iin * iin;
                     count++;
                 end
+                // a NaN fails this test too
+                if (!(sum_out / count > 0.0 && sum_out / count < 1e-3))
+                    $fatal(1, "mean output %g at %g A, %g Hz", sum_out / count, amplitude, frequency);
                 $fwrite(result_file, " %.9e", sum_out / count);
             end
             $fwrite(result_file, " %.9e\n", $sqrt(sum_square / count));
             iin = 0.0;
         end
+        if (!$feof(case_file)) $fatal(1, "unreadable case in %s", cases);
         $fclose(case_file);
         $fclose(result_file);
+        $display("simulated_us = %.3f", $realtime / 1000.0);
+        $display("steps = %0d", converter.steps);
         $finish;
     end
 
