@@ -665,8 +665,40 @@ every search would have trimmed the output about 4.5 percent low, nine times
 the half LSB that the scheme was meant to win. Slower chopping only divides the error by the number of periods between
 edges, and an edge inside the comparator's window costs about one LSB through
 the filter's response to the spike. So the per-polarity searches stay, with
-the double rounding listed (loaded_code_rounding). A switch that never lets
-ICAL float would make the scheme usable, and it has not been built.
+the double rounding listed (loaded_code_rounding).
+
+A second attempt changed kosa_cal_switch alone and was simulated on the same
+steady-chop deck at every corner, but it is not in the product yet, because
+the converter benches (accuracy, mismatch, start-up, decide) have not been run
+with it and the chopped fine pass. Making DIR and LINK switch within
+nanoseconds (minimum pull-ups, XCl3 and XCl6 removed) stops ICAL from
+floating, but the pin still steps at each fall of CHOP, because in the mirror
+phase it sits at the mirror's diode level, 59 mV above X at slow_cold and 99 mV
+below it at fast_hot. With a fast DIR alone the squarer still averaged 1.36
+percent high at fast_hot. A small amplifier that holds the ICAL pin at X in
+the mirror phase by setting the cascode gate G2 (a PMOS pair of 2/2 um on a
+40 nA tail, long 0.5/20 um NMOS loads, a 0.49 pF capacitor from the pin to G2
+as the fast path, its tail off in the direct phase so that G2 is held), and a
+feed to N2 that opens only after MIR has fallen, brought the steady-chop
+figures to these:
+
+=========  ====================  ============================  ==================
+Corner     r^2 over static       Isq over the static halves     largest r
+=========  ====================  ============================  ==================
+slow_cold  1.2385 to 0.9986      +4.38 to -0.08 percent        976 to 110 nA
+typ        1.2289 to 1.0013      +4.41 to +0.06 percent        1133 to 159 nA
+fast_hot   1.0275 to 1.0006      +1.04 to -0.01 percent        280 to 164 nA
+=========  ====================  ============================  ==================
+
+The switch bench still meets leak_x (at most 14 pA) and chop_ratio (0.99916
+to 0.99992), with no transient fallback at slow_cold, and V(IIN) stays at
+least 312 mV from a rail while CHOP toggles with a 200 nA, 50 kHz electrode.
+Open with it: the amplifier's offset was not simulated (about 1 mV sigma
+estimated, against a tolerance near 10 mV), G2 sags 19 to 53 mV in the direct
+phase, the first mirror phase after a long direct one settles in 13 to 20 us
+instead of 9 to 12, and convergence at slow_cold was fragile in one variant.
+An ideal switch still leaves +0.10 percent at typ, the rectifier's own
+reversal.
 
 Logic bench blind to the offset trim
 ------------------------------------
@@ -705,3 +737,22 @@ set_max_delay -ignore_clock_latency (one period for COMP, half a period for
 rst_n, because one flop is clocked on the falling edge) and lose their hold
 checks. The worst slack is now 0.174 ns, hold at the fast corner on a period
 counter flop.
+
+Model's squarer node against its step
+-------------------------------------
+
+The model's squarer node moved at the rate r_node / Q frozen over each step, so
+50 nA at 1 MHz read -10.95 percent at 50 ns steps and -7.35 percent at 0.5 ns.
+Its charge was also fitted on kosa_sqdiv alone, without the rectifier's drain
+and the wire on GN, and a missing parameter stayed at zero. The node now takes
+the exact update for a constant r over the step, r / (1 + (r / r_node - 1)
+exp(-r dt / Q)), with Q = C n UT from GN in place (C from Im(Y)/omega of the
+core at a 14 nA electrode, n UT from V(GN) against ln r on the staircase), and
+the model stops on a missing, repeated or out-of-range parameter. The 1 MHz
+case now reads the same at the model's step and at a tenth of it within 0.003
+pp, and the model agrees with the transistors within 0.96 pp over 20 to 200 nA
+at every corner. At 50 nA and 1 MHz it still reads up to 2.75 pp high at
+slow_cold, because the rectifier in place, loaded by GN, loses mean square
+that the model's static rectifier tables don't carry. The positive half can't
+be read at 300 nA DC, because the 300 nA input sink is then off and the input
+loop opens, so the table's top level is read at 280 nA.

@@ -6,7 +6,8 @@ cases (C1 to C3) and the review of the first working converter (L1 to L8),
 each with the fix taken, the bench that covers it and its result today. The
 second lists the review of the offset calibration added for L1 (A1 to A5),
 which was made by reading the change and running the logic on a behavioural
-model and a few DC decks, and the third our own findings. Results are from
+model and a few DC decks, the third our own findings, and the fourth the
+review of the drawn core (T1 to T9). Results are from
 ``signoff run`` on every configuration in ``signoff/``, at the corners typ,
 slow_cold and fast_hot, with kosa_sqdiv, kosa_lpf and kosa_trim simulated as
 their extracted layouts and every other block as its schematic, unless a
@@ -51,7 +52,7 @@ single corner or another run is named.
      - medium
      - Nominal untrimmed gain aimed at 1.00 to 1.04, LIMIT raised when a search saturates.
      - mismatch.err_untrimmed_pct, mismatch.limit; logic.bench_failures (untrimmed gains 0.80 to 1.25, with 0.002 steps at the range edges)
-     - LIMIT rises exactly when a fine code ends at 0 or 31 or the offset trim saturates, in every one of the 274 calibrations of the logic bench. LIMIT is also raised by the offset pass (A2).
+     - Judged from the planted part since T6, LIMIT is right in 270 of the 274 calibrations of the logic bench. The other 4 raise it on parts within both trim ranges, where a search clips before the offset trim is final (A2).
    * - R6
      - fast_hot, 20 nA peak: off devices on OUT and VCP leak 0.2 to 0.5 nA.
      - medium
@@ -123,7 +124,7 @@ single corner or another run is named.
      - medium
      - Not fixed yet: two rounded searches can't tell which neighbour is nearer, so it needs one more comparison at a half step inside the 84 periods.
      - logic.bench_failures (tb/kosa_cal_tb.sv: kosa_cal around the real-number model, 274 calibrations over untrimmed gains 0.80 to 1.25 with input offset, comparator offset and unequal halves)
-     - Open, listed. 29 loaded codes lie more than half an LSB (plus the half step's departure from half an LSB) from the ideal mean, up to +1.37 LSB; 15 of them are the double rounding alone, 6 have a fine search clipped at the edge of the range (A2) and 8 a saturated offset trim.
+     - Open, listed. Judged from the planted part since T6, 15 loaded codes lie more than half an LSB (plus the half step's departure from half an LSB) from the code of the RMS of both halves, up to 0.93 LSB. See T7 for the attempts.
    * - L7
      - The squarer's cascode diode Mcc is not saturated at small currents, so its gain depends on level.
      - medium
@@ -230,3 +231,76 @@ Findings of our own
      - A whole CI run took about 47 minutes on 8 cores, against the 30 that the specification aims at. Two thirds of the time was the converter's calibration transients on 780 MOS instances.
      - the CI run
      - The mismatch run's calibrations at reltol 1e-3, which reached the same codes; the sine calibration folded into the accuracy bench; the unused DC trip sweep dropped; fewer fingers in kosa_lpf and kosa_ztrim (design note "Calibration sessions at reltol 1e-3"). The clean-clone CI run now takes 1,790 s.
+
+Review of the drawn core
+------------------------
+
+This review was held on the converter with the offset trim, the three drawn
+blocks and the first model, logic bench and flow. Its findings T1 to T5 are
+circuit work on the squarer, the held sines, the rectifier and the offset, and
+T6 to T9 concern the logic, its bench, the model and the flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 16 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result today
+   * - T1
+     - Every amplitude reads low after trim at typ (-3.81 percent at 20 nA peak, -9.2 percent at 50 nA and 1 MHz), because the squarer's input node GN carries about 81 fF and can't follow ln r near the zero crossings.
+     - high
+     - Not fixed yet. Cut the charge on GN to 40 fF or drive GN, redraw kosa_sqdiv.
+     - an error budget in place, accuracy.err_100k_pct, accuracy.err_1m_pct, mismatch.err_20n_pct
+     - Open. In this run at typ after trim: -3.81, -1.75, -0.83 and -0.31 percent at 20, 50, 100 and 200 nA peak, -9.22 percent at 50 nA and 1 MHz; mismatch_20n 6.37 percent (listed). No budget bench is built yet.
+   * - T2
+     - At the held sines' largest step of T/40 the filter's charge balance is 0.9936 at 100 nA, and the reading moves 0.3 pp at T/200.
+     - medium
+     - Not fixed yet. A step shown converged, with the charge balance printed by each held run.
+     - accuracy, halving the step once at typ
+     - Open. The model bench's own held sines run at T/100, because at typ T/40 read 0.26 pp low at 100 nA and 0.27 pp low at 50 nA and 1 MHz, and T/100 is within 0.02 pp of T/200; the accuracy bench still uses T/40.
+   * - T3
+     - The rectifier's followers have no drain voltage at full scale (XMn 17 mV at +200 nA, Z - P 3 mV at -200 nA, slow_cold), and the follower-gate loop has no gain there.
+     - high
+     - Not fixed yet. Hold Z near ZC instead of D.
+     - headroom.vds_margin_mv, headroom.amp_rail_mv, loops.no_loop_gain, headroom.loop_law_pct
+     - Open, listed: headroom_vds -278 mV, headroom_amp_rail 3.6 mV at slow_cold, loops_gain 2, loop_law 4.1 percent at fast_hot.
+   * - T4
+     - The headroom run at slow_cold reads its 0 nA point from ngspice's transient fallback, a power-up snapshot, and the decide, switch and lpf_block benches meet the same fallback at one corner each.
+     - high
+     - Not fixed yet. Operating points from a settled transient, and a bench whose log holds 'Transient op' fails.
+     - headroom, decide, switch, lpf_block; a power-up row
+     - Open. The design note "Second operating point near zero input" describes that snapshot and is not corrected yet.
+   * - T5
+     - The offset trim ends at -15 to +11 nA over the ten mismatch seeds, and seed 1 clips and raises LIMIT.
+     - medium
+     - Not fixed yet. Halve the raw offset, or widen the trim range at the same step.
+     - mismatch offset codes, mismatch.limit
+     - Open, listed: mismatch_limit 1 (seed 1).
+   * - T6
+     - A kosa_cal whose offset trim never moves gave fewer failed checks than the real one, because the logic bench took its ideal codes at the loaded offset and LIMIT from the RTL's own estimate. EQ was stated three ways.
+     - high
+     - The bench works from the planted part: the offset code that balances the halves, the RMS code there, LIMIT when either is out of range, each half within one LSB of their mean at the loaded offset. RTL, bench and README state EQ in periods 1 to 83. The reset test compares every calibration after a reset with the power-up one.
+     - logic.bench_failures, logic.reset_unknowns; planted fault offset_sign (estimate added instead of removed)
+     - Met for the offset: logic_offset 0, and offset_sign is caught (35 of its 108 failed checks are halves apart). logic_bench reads 19, listed under T7 and A2. logic_reset 0 over 11 resets, and the 6 calibrations after a reset load trim 14, offset 13 and DONE at period 84 as the power-up one does. The transient benches were not rerun for EQ, whose RTL is unchanged.
+   * - T7
+     - Two whole-code searches can't round the mean of the halves to half an LSB.
+     - medium
+     - Tried: CHOP toggling every period in the fine pass, one search of the RMS. Not taken, because each CHOP edge lets ICAL float and then spike, and the squarer averaged 4.5 percent high in steady chopping at typ. A switch with fast DIR and LINK and an amplifier that holds the ICAL pin at X brings that to -0.08 to +0.06 percent over the corners, on the steady-chop deck only (design note "Chopping within a fine trial"). The per-polarity searches stay until the converter benches have run with both.
+     - logic.bench_failures against the RMS code of both halves
+     - Open, listed: 15 loaded codes lie up to 0.93 LSB from the RMS code of both halves, against 0.5 LSB plus the half step's departure from it.
+   * - T8
+     - The model's squarer node depends on its time step (-10.95 percent at 50 ns against -7.35 percent at 0.5 ns, 50 nA and 1 MHz), its charge is fitted without GN's load in place, and a missing or NaN parameter passes.
+     - high
+     - The exact update for constant r, Q = C n UT from GN in place (81 fF and 61.9 mV an e-fold at typ), every parameter counted and bounded on load, NaN or infinite means fail, tables from 2 to 300 nA (the positive half measured up to 280 nA, where the input sink still conducts), the start-up injector and the input offset measured, and a bench that fails on 'Transient op'.
+     - model.agree_pp, the model against its own transistors at 50 nA and 1 MHz
+     - Met: model_agreement 0.65, 0.90 and 0.96 pp at typ, slow_cold and fast_hot. At 50 nA and 1 MHz the model reads within 0.003 pp at a tenth of its step, and 0.45, 2.75 and 1.63 pp from its transistors (the rectifier in place loses mean square that the model's static rectifier lacks). The bench takes about 9 minutes a corner.
+   * - T9
+     - The flow timed slow and fast on one extraction, unannotated nets only printed, and COMP and rst_n had hold checks as synchronous inputs.
+     - medium
+     - Each corner extracted in its own session (RC x1.11 slow, x0.89 fast), an unannotated loaded net fails, COMP and rst_n bounded by set_max_delay -ignore_clock_latency with their hold checks removed.
+     - flow.violations, flow.worst_slack_ns
+     - Met: violations 0, worst slack 0.174 ns (hold at the fast corner, min RC), setup about 9,373 ns at the slow corner.

@@ -29,10 +29,11 @@ every converter bench simulates them as their extracted layouts.
 ## Results
 
 Every figure below comes from `signoff run` on the configurations in
-`signoff/`, run whole by `.ci/run` from a clean clone (1,790 s on 8 cores).
+`signoff/`, run whole by `.ci/run` from a clean clone (2,120 s on 8 cores).
 kosa_sqdiv, kosa_lpf and kosa_trim are simulated as their extracted layouts
 (Magic, capacitance only) in every converter bench; every other block is its
-schematic with estimated wire loads. No figure here comes from the real-number model yet. Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C),
+schematic with estimated wire loads. The model_agreement row and the error maps come from the
+real-number model, the logic rows from Icarus and the stock flow, and every other figure from transistors. Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C),
 fast_hot (ff, 1.32 V, 70 C). The worst corner is given where a row holds at
 every corner. The accuracy run calibrates with a 200 nA peak, 50 kHz sine on
 the electrode, so every accuracy figure is read at a code found with the
@@ -74,14 +75,18 @@ electrode live.
 | kosa_sqdiv sqdiv_law (block alone, extracted) | at most 0.8 % | 1.75 % | fast_hot | pending, DRC and LVS clean |
 | kosa_lpf lpf_copy_ratio (block alone, extracted) | at most 1 % | 2.09 % | fast_hot | pending, DRC and LVS clean |
 | own rule check: LU.b and wide-metal spacing on the three drawn blocks | 0 | 0, 0 | | met |
-| planted faults: no_half_step, swapped_equaliser, trim_missing_via | caught | caught | | met |
+| planted faults: no_half_step, swapped_equaliser, offset_not_reset, offset_sign, trim_missing_via | caught | caught | | met |
 | headroom_vds, headroom_amp_rail, loop_law | 0 mV, 100 mV, 0.8 % | -278 mV, 3.6 mV, 4.1 % | slow_cold, slow_cold, fast_hot | pending |
-| logic_reset: unknown outputs after reset, Icarus (benches/logic.py, run outside CI) | 0 | 0 | 11 resets | met |
-| logic_bench: failed checks of the bench around the model (the same run) | 0 | 303 | 274 calibrations | pending (29 loaded codes, L6; 274 EQ schedules against the README) |
-| flow_violations, flow_slack: kosa_cal through the stock flow (flow/run.sh, run outside CI) | 0, at least 0 ns | 0, 0.062 ns | hold at the fast corner | met |
-| model_agreement: the model against the transistors at its code | at most 1.5 pp | not measured | | pending (model written, bench not in CI) |
+| logic_reset: unknown outputs after reset, and calibrations after a reset unlike the power-up one (Icarus, logic bench) | 0 | 0 | 11 resets, 6 repeated calibrations | met |
+| logic_bench: failed checks of the bench around the model, judged from the planted part (the same run) | 0 | 19 | 274 calibrations | pending (15 loaded codes off the RMS code of both halves, up to 0.93 LSB, L6 and T7; 4 LIMIT on trimmable parts, A2) |
+| logic_offset: halves more than one LSB from their mean at the loaded offset trim (the same run) | 0 | 0 | 274 calibrations | met |
+| flow_violations, flow_slack: kosa_cal through the stock flow, each corner on its own extraction (flow/run.sh) | 0, at least 0 ns | 0, 0.174 ns | hold at the fast corner (min RC) | met |
+| model_agreement: model against transistors at the model's code, 20 to 200 nA peak, 100 kHz (model and extracted core) | at most 1.5 pp | 0.96 pp | fast_hot (0.65 typ, 0.90 slow_cold) | met |
+| model against transistors at 50 nA peak, 1 MHz (a figure, no row) | | 2.75 pp | slow_cold (0.45 typ, 1.63 fast_hot) | reported |
+| calibrated code, transistors against model | | 15, 18, 12 against 16, 19, 13 | typ, slow_cold, fast_hot | reported |
 
-The open rows and parts, with their best figures, are in `signoff/pending`,
+The datasheet, `doc/datasheet.rst`, gives the electrical characteristics, the
+curves, the model's error maps and the area. The open rows and parts, with their best figures, are in `signoff/pending`,
 which CI prints. Each design failure met on the way is a short note in
 `doc/design_notes.rst`, and the review table with the test of each finding is
 `doc/design_review.rst`. The crossings of the corner ranges are recorded in
@@ -106,7 +111,9 @@ means that everything that failed is listed in `signoff/pending`. While
 designing, one bench at one corner is run with `make sim BENCH=ripple
 CORNER=slow_cold`. `make layout` draws the three blocks into `build/gds/`,
 `make rules` measures LU.b and the wide-metal spacing on them, and `make
-crossings` runs each block's shortest bench at the crossings of the ranges.
+crossings` runs each block's shortest bench at the crossings of the ranges. `make maps` runs
+the model bench at each corner and draws the model's error maps into `doc/`, and
+`python3 doc/curves.py RUN MAPS doc` draws the datasheet's curves from a signoff run and those maps.
 
 ## Ports of kosa_core
 
