@@ -343,15 +343,21 @@ def held_run(name, code, offset, cases, untrimmed=()):
     result = {"cases": [], "untrimmed": []}
     folder = Path(environment()["SIGNOFF_DIR"])
     for plan in plans:
-        table = waves.read_table(folder / plan["file"], ["iel", "iout"])
-        t, stop, window = table["x"], plan["stop"], plan["window"]
-        means = [waves.mean(t, table["iout"], stop - (k + 1) * window, stop - k * window) for k in (2, 1, 0)]
-        true = waves.rms(t, table["iel"], stop - window, stop)
-        measured = waves.settled(means)
+        true, measured, _ = case_reading(folder, plan)
         entry = {"amplitude": plan["amplitude"], "frequency": plan["frequency"], "true": true,
                  "measured": measured, "error": 100.0 * (measured - true) / true}
         result["untrimmed" if plan["untrimmed"] else "cases"].append(entry)
     return result, output
+
+
+def case_reading(folder, plan):
+    """A held case's true RMS of the electrode current over its last window, the settled mean of
+    I(OUT) over its last three windows, and the number of points read."""
+    table = waves.read_table(Path(folder) / plan["file"], ["iel", "iout"])
+    t, stop, window = table["x"], plan["stop"], plan["window"]
+    means = [waves.mean(t, table["iout"], stop - (k + 1) * window, stop - k * window) for k in (2, 1, 0)]
+    true = waves.rms(t, table["iel"], stop - window, stop)
+    return true, waves.settled(means), len(t)
 
 
 def report(result, stream=sys.stdout):

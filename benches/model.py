@@ -9,8 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from converter import (BENCH, CASE, ROOT, SimulationError, deck, environment, printed, run as ngspice,
-                       settle_time)
+from converter import (BENCH, CASE, ROOT, SimulationError, case_reading, deck, environment, printed,
+                       run as ngspice, settle_time)
 from measure import waves
 
 AMPLITUDES = [20e-9, 50e-9, 100e-9, 200e-9]
@@ -678,13 +678,10 @@ def held_sines(name, code, offset, cases):
     errors, points, simulated = [], 0, 0.0
     folder = Path(environment()["SIGNOFF_DIR"])
     for plan in plans:
-        table = waves.read_table(folder / plan["file"], ["iel", "iout"])
-        t, stop, window = table["x"], plan["stop"], plan["window"]
-        means = [waves.mean(t, table["iout"], stop - (k + 1) * window, stop - k * window) for k in (2, 1, 0)]
-        true = waves.rms(t, table["iel"], stop - window, stop)
-        errors.append(100.0 * (waves.settled(means) - true) / true)
-        points += len(t)
-        simulated += stop
+        true, measured, count = case_reading(folder, plan)
+        errors.append(100.0 * (measured - true) / true)
+        points += count
+        simulated += plan["stop"]
     return errors, {"wall": wall, "simulated": simulated, "points": points}
 
 

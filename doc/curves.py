@@ -80,6 +80,15 @@ def trim_table(maps, corner):
     return [table[code] for code in range(32)]
 
 
+def finish(figure, caption, path):
+    """Caption under the plot, then save and close."""
+    import matplotlib.pyplot as plt
+    figure.text(0.01, 0.01, caption, fontsize=7)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
 def main(argv):
     if len(argv) != 4:
         print(__doc__, file=sys.stderr)
@@ -100,11 +109,8 @@ def main(argv):
         axis.set_ylabel("filter output (nA)")
         axis.set_title("Start-up, 100 nA DC in, calibration by kosa_cal (DONE dotted)", fontsize=9)
         axis.legend(fontsize=8)
-        figure.text(0.01, 0.01, "schematic with kosa_sqdiv, kosa_lpf and kosa_trim extracted, startup bench of signoff run",
-                    fontsize=7)
-        figure.tight_layout(rect=(0, 0.04, 1, 1))
-        figure.savefig(Path(out) / "startup.png", dpi=90)
-        plt.close(figure)
+        finish(figure, "schematic with kosa_sqdiv, kosa_lpf and kosa_trim extracted, startup bench of signoff run",
+               Path(out) / "startup.png")
 
         # trim transfer
         figure, axis = plt.subplots(figsize=(6, 3.4))
@@ -116,10 +122,7 @@ def main(argv):
         axis.set_ylabel("output against code 16 (%)")
         axis.set_title("Output trim transfer", fontsize=9)
         axis.legend(fontsize=8)
-        figure.text(0.01, 0.01, "kosa_trim extracted, block runs of the model bench (make maps)", fontsize=7)
-        figure.tight_layout(rect=(0, 0.04, 1, 1))
-        figure.savefig(Path(out) / "trim_transfer.png", dpi=90)
-        plt.close(figure)
+        finish(figure, "kosa_trim extracted, block runs of the model bench (make maps)", Path(out) / "trim_transfer.png")
 
         # error against amplitude at 100 kHz, model and transistors
         figure, axis = plt.subplots(figsize=(6, 3.6))
@@ -135,11 +138,8 @@ def main(argv):
         axis.set_ylabel("error after trim (%)")
         axis.set_title("Error after trim at 100 kHz (band: 4 % limit at typ)", fontsize=9)
         axis.legend(fontsize=7, ncol=2)
-        figure.text(0.01, 0.01, "lines: model (make maps); dots: accuracy bench of signoff run, each at its own code",
-                    fontsize=7)
-        figure.tight_layout(rect=(0, 0.04, 1, 1))
-        figure.savefig(Path(out) / "error_amplitude.png", dpi=90)
-        plt.close(figure)
+        finish(figure, "lines: model (make maps); dots: accuracy bench of signoff run, each at its own code",
+               Path(out) / "error_amplitude.png")
     except (CurveError, ValueError) as exc:
         print(f"curves failed: {exc}", file=sys.stderr)
         return 1
