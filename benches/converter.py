@@ -198,9 +198,12 @@ echo "fp_vbn = $&fp_vbn"
 echo "fp_vbp = $&fp_vbp"
 """
 
+# ngspice bounds the step by the print step, and 1 us instead of 200 ns takes about a quarter
+# off a calibration. Codes, offsets and the bias fingerprint came out the same for a mismatch
+# seed and for the accuracy run's calibration at slow_cold and fast_hot.
 CALIBRATE = """
 save v(t0) v(t1) v(t2) v(t3) v(t4) v(o0) v(o1) v(o2) v(o3) v(o4) v(done) v(limit) v(xdut.vbn) v(xdut.vbp)
-tran 200n {end}
+tran 1u {end}
 {fingerprint}let half = {vdd}/2
 meas tran b0 find v(t0) at={at}
 meas tran b1 find v(t1) at={at}

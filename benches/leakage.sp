@@ -52,7 +52,10 @@ op
 let unit = i(vunit)/100
 let leak31 = 1e12*abs(i(vload) - 115*unit)
 echo "leak_out_code31_pa = $&leak31"
+* The net current is the difference of two 100 nA currents, so this point is
+* solved at a hundredth of the deck's reltol, or it scatters by tens of pA.
 alterparam atrest=0
+option reltol=1e-6
 reset
 op
 let inj = 1e12*abs(100e-9 - abs(i(vvcp)))

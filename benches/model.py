@@ -304,7 +304,9 @@ Cout OUT 0 1p
 # end, because at slow_cold the operating points at code 31 and in the mirror path of the
 # calibration current came only from ngspice's transient fallback.
 CODE_HOLD = 10e-6
-MODE_HOLD = 40e-6
+# The first mirror phase after a long direct one rings for about 20 us and is within 0.01
+# percent only after about 50 us, while the switch's pin servo settles.
+MODE_HOLD = 80e-6
 TRIM_START = 30e-6
 TRIM_READ = 2e-6
 

@@ -41,7 +41,8 @@ Vpd PD 0 0.6
 .option gmin=1e-13
 .control
 save i(vload) i(vprobe) v(iin) v(vdd) v(cal)
-tran 200n 3m
+* A 1 us print step bounds the time step, as in the calibration sessions
+tran 1u 3m
 meas tran leave when i(vprobe)=10n rise=1
 meas tran final avg i(vload) from=2.95m to=3m
 let leave_us = 1e6*(leave - 5e-6)

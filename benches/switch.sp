@@ -22,8 +22,9 @@ Iel 0 iin 0
 Rel iin 0 1G
 Cel iin 0 1p
 
-* calibration current
+* calibration current, with a 2 nA step for the pin servo
 Ical 0 ical 100n
+Istep 0 ical PULSE(0 0 0 10n 10n 1 2)
 Rcal ical 0 10G
 Ccal ical 0 0.5p
 
@@ -95,5 +96,21 @@ let magnitude = abs(i(vx))
 meas tran q_abs integ magnitude from=250u to=375u
 let abserr = 100*(q_abs/(125u*$idirect) - 1)
 echo "chop_abs_pct = $&abserr"
+
+* pin servo: the mirror phase, then 350 us direct as in the polarity pass, then
+* the mirror phase again with a 2 nA step of ICAL at 800 us
+alter @vchop[pulse] = [ $vs 0 200u 5n 5n 350u 2 ]
+alter @istep[pulse] = [ 0 2n 800u 10n 10n 1 2 ]
+save i(vx) v(xdut.g2)
+tran 20n 1000u 0 100n
+meas tran g2_mirror find v(xdut.g2) at=199u
+meas tran g2_direct find v(xdut.g2) at=549u
+let g2_droop_mv = 1000*(g2_mirror - g2_direct)
+echo "g2_droop_mv = $&g2_droop_mv"
+meas tran before avg i(vx) from=780u to=800u
+meas tran after avg i(vx) from=980u to=1000u
+meas tran extreme min i(vx) from=800u to=980u
+let servo_overshoot_pct = 100*(extreme - after)/(after - before)
+echo "servo_overshoot_pct = $&servo_overshoot_pct"
 .endc
 .end

@@ -11,13 +11,16 @@ XMcn CALB CAL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMr1 Q VBN VSS VSS sg13_lv_nmos w=6.02u l=48u
 XMr2 R VCG Q VSS sg13_lv_nmos w=4u l=4u
 
-* cascode gate, VCN when enabled, else VSS
+* cascode gate, VCN when enabled, else VBN
+* The pull-down returns to VBN. Off during calibration it still leaks about
+* 0.13 nA from VCN at ff and 70 C, and this way that current flows on into the
+* reference diode instead of being lost to VSS.
 XMgn VCN CAL VCG VSS sg13_lv_nmos w=0.3u l=0.13u
 XMgp VCN CALB VCG VDD sg13_lv_pmos w=0.3u l=0.13u
-XMgo VCG CALB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMgo VCG CALB VBN VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * drain switch above the cascode, wide for a small drop
-* With the cascode gate at VSS alone the stack still leaks about 1 nA at typ
+* With only the cascode gate pulled down the stack still leaks about 1 nA at typ
 * through the cascode's DIBL, so the drain is opened as well.
 XMrs CN CAL R VSS sg13_lv_nmos w=2u l=0.13u
 

@@ -100,15 +100,15 @@ Against the project's rows they are:
    * - trim steps (trim_step_min, trim_step_max)
      - 0.8 to 1.2 %
      - 0.996 to 1.001
+     - 0.998 to 1.002
      - 0.998 to 1.001
-     - 0.998 to 1.000
      - met
    * - trip offset (trip_offset)
      - 0.2 to 0.8 %
-     - 0.19
-     - 0.45
-     - 0.48
-     - **misses at ff_low**, listed
+     - 0.31
+     - 0.46
+     - 0.60
+     - met
    * - wrong decisions (decide_wrong)
      - 0
      - 0
@@ -135,9 +135,9 @@ Against the project's rows they are:
      - met
    * - net current into VCP (leak_vcp)
      - at most 50 pA
-     - 37.2
-     - 29.1
-     - 3.3
+     - 47.7
+     - 36.4
+     - 16.4
      - met
    * - ripple at 50 kHz, 200 nA (ripple_50k)
      - at most 10 %
@@ -146,10 +146,14 @@ Against the project's rows they are:
      - 5.27
      - met
 
-One row is missed at a crossing only: the trip offset at ff_low, where the half
-step over the delivered output shrinks to 0.19 percent (0.09 percent before
-the park's floor device, whose gate current raises every VBN copy a little).
-Its cause has not been analysed yet, and it stands in ``signoff/pending``. The
-net current into VCP, missed at ff_low before (91 pA), now reads 37 pA after
-the sense copy was halved. The stability of the follower and node-B loops, the
+The trip offset at ff_low read 0.19 percent until the comparator's cascode-gate
+pull-down XMgo was returned to VBN (design note "Trip offset at ff_low"). The
+trip, decide and leakage rows above were rerun after that change, and the
+other rows are from the earlier run. The net current into VCP, missed at
+ff_low before (91 pA), read 37 pA after the sense copy was halved and 56 pA in
+the rerun, but the same deck read 37 to 51 pA without the change once a 0 V
+source was added in series. The figure is the difference of two 100 nA
+currents, and at the deck's reltol of 1e-4 each is solved to about 10 pA, so
+that operating point is now solved at a reltol of 1e-6. It then reads 47.7 pA
+at ff_low, and 40.5, 36.4 and 16.4 pA at typ, slow_cold and fast_hot. The stability of the follower and node-B loops, the
 start-up and the accuracy runs were not repeated at the crossings.

@@ -88,24 +88,31 @@ the first clock edge after reset. DONE rises at period 84 (2.625 ms).
 
    * - Periods
      - Operation
-   * - 0 to 3
-     - the loop starts, CHOP toggles every two periods
-   * - 4 to 13
-     - coarse pass, CHOP low: bits 4 to 1 of the positive polarity's code
-   * - 14 to 23
-     - the same for the negative polarity, CHOP high
+   * - 0 to 2
+     - the loop starts, CHOP high in period 0 and low after
+   * - 3 to 12
+     - polarity pass, CHOP low: bits 4 to 0 of the positive half's code
+   * - 12 to 23
+     - CHOP high, the same for the negative half from period 14
    * - 24
-     - the offset trim takes half the difference of the two coarse codes
+     - the offset trim takes the input offset estimated from the two codes
    * - 24 to 83
-     - fine pass, bits 4 to 0, 12 periods a bit, 6 for each polarity with its own trial code
+     - fine pass, CHOP toggling every period, bits 4 to 0 of one search, 12 periods a bit
    * - 84
-     - CAL falls, the trim takes the rounded mean of the two fine codes, the offset trim adds half their remaining difference, DONE rises
+     - CAL falls, the trim keeps the fine code, a clipped polarity code is replaced through it, DONE rises
 
-EQ shorts the comparator's input to its first inverter's output for the first
-half of periods 1 to 83, so that every decision starts from the trip point.
-The comparator's reference is half a step high (100.5 nA), so each search
-rounds to the nearest code. After DONE no logic output toggles and the
-comparator is power-gated.
+With the halves' codes n and p, the input offset is estimated as
+100 (n - p) / (168 + n + p) nA and rounded. If one of them ended at 0 or 31,
+the offset is taken at period 84 from the other one and the fine code f,
+100 (f - p) / (84 + p) or 100 (n - f) / (84 + n) nA, and LIMIT rises only if
+both ended there, the offset passes 15 nA or f ended at 0 or 31. EQ shorts the comparator's input
+to its first inverter's output for the first half of periods 1 to 83, so that
+every decision starts from the trip point, except in periods 9 and 10 of each
+fine bit. There the comparator's input node integrates the delivered output
+less the reference over one whole chopping cycle, so the fine search rounds
+the RMS of both halves. The comparator's reference is half a step high
+(100.5 nA), so each search rounds to the nearest code. After DONE no logic
+output toggles and the comparator is power-gated.
 
 Electrical characteristics
 --------------------------
@@ -305,7 +312,7 @@ bench.
      - planned: 69,300 um2 of cap_cmim plus 10 percent for spacing
    * - kosa_rect, kosa_bias, kosa_comp, kosa_cal_switch, kosa_ztrim
      - about 28,000
-     - planned: 6,900 um2 of gate area times 4, the ratio of box to gate area of the drawn blocks (3.2 to 4.9)
+     - planned: 7,000 um2 of gate area times 4, the ratio of box to gate area of the drawn blocks (3.2 to 4.9)
    * - kosa_cal
      - 22,063
      - routed, 145.9 x 151.2 um die of the stock flow

@@ -642,8 +642,8 @@ The model's top first set its reset low in the declaration and released it at
 its outputs stayed unknown and the run waited for DONE forever. The reset now
 falls after time zero, as the converter benches already do it.
 
-Chopping within a fine trial (tried, not taken)
------------------------------------------------
+Chopping within a fine trial
+----------------------------
 
 Two searches that each round to a whole code can't round their mean: halves
 ideal at 10.30 and 10.90 need 11, halves at 10.10 and 10.70 need 10, and both
@@ -664,13 +664,11 @@ squarer squares the spike. The filter's output carries the mean of Isq, so
 every search would have trimmed the output about 4.5 percent low, nine times
 the half LSB that the scheme was meant to win. Slower chopping only divides the error by the number of periods between
 edges, and an edge inside the comparator's window costs about one LSB through
-the filter's response to the spike. So the per-polarity searches stay, with
-the double rounding listed (loaded_code_rounding).
+the filter's response to the spike. So the per-polarity searches stayed for a
+while, with the double rounding listed.
 
 A second attempt changed kosa_cal_switch alone and was simulated on the same
-steady-chop deck at every corner, but it is not in the product yet, because
-the converter benches (accuracy, mismatch, start-up, decide) have not been run
-with it and the chopped fine pass. Making DIR and LINK switch within
+steady-chop deck at every corner. Making DIR and LINK switch within
 nanoseconds (minimum pull-ups, XCl3 and XCl6 removed) stops ICAL from
 floating, but the pin still steps at each fall of CHOP, because in the mirror
 phase it sits at the mirror's diode level, 59 mV above X at slow_cold and 99 mV
@@ -699,6 +697,125 @@ phase, the first mirror phase after a long direct one settles in 13 to 20 us
 instead of 9 to 12, and convergence at slow_cold was fragile in one variant.
 An ideal switch still leaves +0.10 percent at typ, the rectifier's own
 reversal.
+
+The third attempt put both in the product: the switch above and the chopped
+fine pass, whose decision integrates the delivered output less the reference
+on CN over one whole chopping cycle (half of one polarity, a whole period of
+the other and half of the first again), taken by a falling edge in period 10
+of the bit. The polarity pass now searches all five bits of each half, two
+periods a trial, and the offset trim takes 100 (n - p) / (168 + n + p) nA from
+the two codes, which is exact for equal half gains. Half the difference alone
+read 5 percent high at the top of the range, so two of the logic bench's parts
+ended one code off. On the logic bench every loaded code now lies within half
+an LSB (and the half step's departure from it) of the code of the RMS of both
+halves, 0.54 LSB at worst against 0.56 allowed, where the two whole-code
+searches left 15 codes up to 0.93 LSB off. The comparator in the model
+integrates as CN does.
+
+On transistors at typ, with the drawn blocks extracted, the calibration ended
+at code 15 and offset trim -1, as the two searches did, and the accuracy rows
+read the same (3.80 percent at 20 nA peak, 9.21 percent at 50 nA and 1 MHz).
+At slow_cold it ended one code higher than before, at 19, where the model had
+put it, and the error after trim fell from 3.62 to 2.68 percent, and at 1 MHz
+from 10.9 to 10.0 percent. fast_hot kept code 12.
+
+The change was then read by a reviewer against the specification, who ran the
+logic in Icarus (findings K1 to K8 in the review table). Four changes came of
+it:
+
+- The first negative decision came 47 us after CHOP rose, against a loop time
+  constant of about 18 us, and left the negative code up to 0.9 code off with
+  6 nA of input offset. The wait is now three periods and a free period follows
+  the positive half, so each half settles for two and a half periods before
+  its first decision. The logic bench checks both polarity codes against the
+  planted halves.
+- A polarity code that clips no longer raises LIMIT by itself. At period 84 it
+  is rebuilt from the fine code, which lies where the halves meet (see "Offset
+  estimate at the edge of the trim range").
+- The fine decision's swing on CN is now measured on its own bench (window),
+  with the halves reaching VCP through the filter's 17.5 us. With the halves
+  1.5 percent either side of the mean every decision is right at every corner.
+  With 4 percent, the most the logic bench finds on a part whose polarity code
+  clipped, CN swings 0.36 to 0.95 V at fast_hot and 0.21 to 0.60 V at
+  slow_cold, the sink and trim currents move with it by about as much as the
+  0.3 percent being decided, and two of four decisions are wrong there
+  (window_wide_wrong, listed). With square halves instead of filtered ones, 4
+  percent with the larger half in the middle was wrong at all three corners.
+  The logic bench's model gets CN's range as planted rails (about 180 fF from
+  0.25 V under the trip to 0.35 V over it), but not the currents' dependence
+  on CN, so it is optimistic there.
+- The ICAL pin servo had no stability run. A 2 nA step of ICAL in the mirror
+  phase now overshoots 5.8 to 9.8 percent over the corners (switch bench,
+  servo_overshoot). Over a 350 us direct phase G2 sags 44 mV at typ, 63 mV at
+  slow_cold and 219 mV at fast_hot, because DL discharges through XMol1 and
+  XMol2 copies it out of G2. That is the ring of the first mirror phase after
+  the positive half (up to 134 nA into X at typ for about 20 us), which the
+  negative half's settling now covers, and the model bench's trim deck holds
+  that state 80 us before it reads the calibration current.
+
+A chop bench runs kosa_core in place in calibration with CHOP toggling every
+period and compares the squarer's mean with the two halves held apart
+(chop_isq, 0.99916 to 1.0005 over the corners). The fault slow_direct, which
+gives DIR its slow rise back, reads 1.0435 there at typ. The print step of the
+calibration transients went from 200 ns to 1 us, which alone took a quarter
+off a calibration, but the chopping takes it back. Codes, offsets and the bias
+fingerprint came out the same at both steps for a mismatch seed at typ and for
+the accuracy calibration at slow_cold and fast_hot.
+
+Offset estimate at the edge of the trim range
+---------------------------------------------
+
+The offset trim is set from the codes that the two halves need at offset code
+16. An input offset moves those codes about a code a nA each, in opposite
+directions, so both lie inside 0 to 31 only while the mean code plus or minus
+the offset in nA stays inside the range. A part with 8 nA of input offset and
+a mean code above 23 or below 8 is within both trim ranges once trimmed, but a
+code of one half clips in the polarity pass and the estimate falls short (A2).
+Four variants of the logic were run on the logic bench against the same 274
+parts:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Polarity pass
+     - LIMIT wrong
+     - Halves apart
+     - Failed checks
+   * - each half on the output trim, LIMIT on a code at 0 or 31
+     - 24
+     - 0
+     - 24
+   * - the same, the estimate from clipped codes taken without LIMIT
+     - 5
+     - 35
+     - 40
+   * - the negative half on the offset trim at the positive half's code
+     - 34
+     - 3
+     - 37
+   * - a clipped code rebuilt from the fine code at the end (kept)
+     - 0
+     - 0
+     - 0
+
+A 2 nA step of the offset trim, tried earlier on a behavioural testbench, only
+moves the clipping further out, because the output trim still has to hold both
+halves. Searching the negative half on the offset trim removes the dependence
+on the gain but measures twice the offset, so it covers only 7.5 nA. A second
+polarity pass would cost about 20 periods and put DONE past period 84.
+
+The variant that was kept uses the fine code f. The fine pass rounds the RMS
+of both halves, which hardly depends on the offset left in it, so f lies where
+the two halves would meet once balanced. Written with the trim's gain
+(84 + code) / 100, the positive half then needs an offset of
+100 (f - p) / (84 + p) nA and the negative half 100 (n - f) / (84 + n), so at
+period 84 a code that clipped is replaced by the fine code through the other
+half. LIMIT rises when both codes clipped, when the offset passes 15 nA, or
+when the fine code ends at 0 or 31. An estimate from the fine code carries
+its rounding, so it is used only where a code clipped. The fine pass itself
+runs at the short estimate, so its halves can be up to 4 percent apart on
+such a part (window_wide_wrong).
 
 Logic bench blind to the offset trim
 ------------------------------------
@@ -756,3 +873,117 @@ slow_cold, because the rectifier in place, loaded by GN, loses mean square
 that the model's static rectifier tables don't carry. The positive half can't
 be read at 300 nA DC, because the 300 nA input sink is then off and the input
 loop opens, so the table's top level is read at 280 nA.
+
+Trip offset at ff_low
+---------------------
+
+At the crossing ff_low (ff, 1.08 V, 70 C) the decide bench read the trip
+offset as 0.19 percent, against 0.45 to 0.53 percent at the sign-off corners.
+To split it up we held CN at the first inverter's threshold with a voltage
+source, found the static trip from that source's current, and read every
+current into CN and into the bias lines there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12
+
+   * - At the static trip
+     - typ
+     - ff_low
+     - fast_hot
+   * - CN threshold (V)
+     - 0.583
+     - 0.518
+     - 0.656
+   * - current reaching XM0 of kosa_bias (nA)
+     - 99.89
+     - 99.44
+     - 99.52
+   * - reference sink (nA)
+     - 100.50
+     - 100.19
+     - 100.39
+   * - current into CN from XMcl and the XM1p and XM1n gates (pA)
+     - 1
+     - 42
+     - 35
+   * - trim output into OUT (0.61 V) against TO at the threshold (%)
+     - -0.02
+     - -0.07
+     - +0.03
+   * - static trip offset (%)
+     - 0.48
+     - 0.07
+     - 0.37
+   * - decide bench (%)
+     - 0.53
+     - 0.19
+     - 0.48
+
+Most of it is the sink. At ff and 70 C about 0.55 nA of IREF never reaches the
+reference diode XM0, so every VBN copy runs 0.5 percent low, the sink
+included. Half of that leaks from VCN through the two cascode-gate pull-downs
+that are off during calibration, XMgo here and XMpgo in the park (0.13 nA each
+at VGS = 0 and 0.26 V across). The other half is gate current of the six
+288 um2 devices on VBN, about 0.05 nA each, less the 0.05 nA that XMpl's gate
+returns at 1.08 V.
+
+The rest follows the supply. CN trips at 0.52 V at 1.08 V, so the trim
+delivers 0.07 percent less into OUT than it did into CN, and the sink, which
+moves by about 1 percent per volt of CN through its cascode, loses another 0.1
+percent against fast_hot. At fast_hot the leakage is the same, but the higher
+threshold and XMpl's larger gate current (0.11 nA at 1.32 V) make up for it,
+which is why the sign-off corners never showed it.
+
+XMgo now returns VCG to VBN instead of VSS. Its leakage during calibration then
+flows on into XM0 rather than out of the reference. Outside calibration the
+cascode gate sits at VBN while the drain switch XMrs is open, so the stack
+still carries nothing, and the 0.13 nA that XMgn used to leak into the
+grounded VCG stays in the reference too. XMpgo was left alone because its
+source also sets the park sink's cascode gate outside calibration, where it
+must be at VSS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 14
+
+   * - Corner
+     - Trip offset before (%)
+     - After (%)
+   * - typ
+     - 0.528
+     - 0.531
+   * - slow_cold
+     - 0.454
+     - 0.455
+   * - fast_hot
+     - 0.478
+     - 0.597
+   * - ff_low
+     - 0.194
+     - 0.313
+   * - ss_bcs
+     - 0.454
+     - 0.455
+   * - ff_wcs
+     - 0.478
+     - 0.597
+
+The decide runs at slow_cold and ss_bcs reach their first operating point only
+through ngspice's transient fallback, so their figures after the change were
+taken from the same deck with both transients started by uic, which gives
+0.455 percent at both without the fallback. The bench reads 0.05 to 0.13
+percent above the static trip, because CN must move past the threshold within
+the half period after the equaliser opens.
+
+After the change no decision is wrong at any of the six corners, the trim
+steps lie within 0.996 to 1.002 percent, and the switch leakage into OUT is
+unchanged (14.5 and 27.2 pA at ff_low, 19.6 and 34.7 pA at fast_hot). The gated
+comparator draws 0.476 nA at typ (0.475 nA before) and 10.5 nA at fast_hot
+(10.1 nA before). The net current into VCP at ff_low read 56 pA after the
+change against 37 pA before. That figure is a small difference of two 100 nA
+currents at the operating point's tolerance, and with a 0 V source added in
+series at the replica or at VCP the same deck reads 37 to 51 pA before the
+change and 40 to 56 pA after it, so we see no effect of XMgo on it. Solved
+at a reltol of 1e-6 instead of 1e-4, that point reads 47.7 pA at ff_low, and
+the leakage bench now solves it so.

@@ -6,8 +6,9 @@ cases (C1 to C3) and the review of the first working converter (L1 to L8),
 each with the fix taken, the bench that covers it and its result today. The
 second lists the review of the offset calibration added for L1 (A1 to A5),
 which was made by reading the change and running the logic on a behavioural
-model and a few DC decks, the third our own findings, and the fourth the
-review of the drawn core (T1 to T9). Results are from
+model and a few DC decks, the third our own findings, the fourth the review
+of the drawn core (T1 to T9), and the fifth the review of the chopped fine
+pass (K1 to K8). Results are from
 ``signoff run`` on every configuration in ``signoff/``, at the corners typ,
 slow_cold and fast_hot, with kosa_sqdiv, kosa_lpf and kosa_trim simulated as
 their extracted layouts and every other block as its schematic, unless a
@@ -46,13 +47,13 @@ single corner or another run is named.
      - medium
      - Comparator reference half a step high (100.5 nA).
      - decide.trip_err_pct (ideal +0.5, the trip found on a ramp with the equaliser pulsed); planted fault no_half_step
-     - Met at every corner (0.45 to 0.53 percent); the planted fault that drops the half step is caught (-0.10 to 0.05 percent). At the ff_low crossing it reads 0.19 percent (listed).
+     - Met at every corner (0.45 to 0.60 percent); the planted fault that drops the half step is caught. At the ff_low crossing it read 0.19 percent until the cascode-gate pull-down XMgo was returned to VBN, and 0.31 percent since (design note "Trip offset at ff_low").
    * - R5
      - Untrimmed gain 0.86 saturates the code silently.
      - medium
      - Nominal untrimmed gain aimed at 1.00 to 1.04, LIMIT raised when a search saturates.
      - mismatch.err_untrimmed_pct, mismatch.limit; logic.bench_failures (untrimmed gains 0.80 to 1.25, with 0.002 steps at the range edges)
-     - Judged from the planted part since T6, LIMIT is right in 270 of the 274 calibrations of the logic bench. The other 4 raise it on parts within both trim ranges, where a search clips before the offset trim is final (A2).
+     - Judged from the planted part since T6, LIMIT is right in all 274 calibrations of the logic bench, since a clipped polarity code is rebuilt from the fine code (K1).
    * - R6
      - fast_hot, 20 nA peak: off devices on OUT and VCP leak 0.2 to 0.5 nA.
      - medium
@@ -122,9 +123,9 @@ single corner or another run is named.
    * - L6
      - The loaded code is rounded twice and lies -0.5 to +1 LSB from the ideal mean.
      - medium
-     - Not fixed yet: two rounded searches can't tell which neighbour is nearer, so it needs one more comparison at a half step inside the 84 periods.
+     - The fine pass chops every period and one search rounds the RMS of both halves (T7).
      - logic.bench_failures (tb/kosa_cal_tb.sv: kosa_cal around the real-number model, 274 calibrations over untrimmed gains 0.80 to 1.25 with input offset, comparator offset and unequal halves)
-     - Open, listed. Judged from the planted part since T6, 15 loaded codes lie more than half an LSB (plus the half step's departure from half an LSB) from the code of the RMS of both halves, up to 0.93 LSB. See T7 for the attempts.
+     - Met: every loaded code lies within half an LSB (plus the half step's departure from it) of the code of the RMS of both halves, 0.54 LSB at worst against 0.56 allowed.
    * - L7
      - The squarer's cascode diode Mcc is not saturated at small currents, so its gain depends on level.
      - medium
@@ -158,13 +159,13 @@ Review of the offset calibration
    * - A2
      - Where the untrimmed gain sits near the edge of the output trim range (0.87 or 1.19), a coarse code clips, the offset estimate is short, and LIMIT rises.
      - medium
-     - Not fixed. An estimate from the unclipped polarity alone was suggested.
-     - Open (listed). With the devices drawn after this round's cell changes, mismatch seed 1 has an input offset of about 15 nA, its coarse codes clip, and it raises LIMIT.
+     - A clipped polarity code is rebuilt at period 84 from the fine code through the other half (K1); three other variants are in design note "Offset estimate at the edge of the trim range".
+     - Met in the logic: no LIMIT is wrong on the logic bench and every half lies within one LSB of the other at the loaded offset. A part with more than 15 nA of input offset still raises LIMIT, as it must (T5).
    * - A3
      - The loaded code is still rounded twice (as L6), and any offset left after the coarse pass splits the codes more often.
      - medium
      - As L6.
-     - Open, listed.
+     - Met, as L6.
    * - A4
      - An idle NMOS copy in the trim pulled 0.85 nA from the input at fast_hot, which drifts with temperature after calibration.
      - low
@@ -285,13 +286,13 @@ T6 to T9 concern the logic, its bench, the model and the flow.
      - high
      - The bench works from the planted part: the offset code that balances the halves, the RMS code there, LIMIT when either is out of range, each half within one LSB of their mean at the loaded offset. RTL, bench and README state EQ in periods 1 to 83. The reset test compares every calibration after a reset with the power-up one.
      - logic.bench_failures, logic.reset_unknowns; planted fault offset_sign (estimate added instead of removed)
-     - Met for the offset: logic_offset 0, and offset_sign is caught (35 of its 108 failed checks are halves apart). logic_bench reads 19, listed under T7 and A2. logic_reset 0 over 11 resets, and the 6 calibrations after a reset load trim 14, offset 13 and DONE at period 84 as the power-up one does. The transient benches were not rerun for EQ, whose RTL is unchanged.
+     - Met: logic_bench 0 and logic_offset 0, and offset_sign is caught (114 of its 138 failed checks are halves apart). logic_reset 0 over 11 resets, and the 6 calibrations after a reset load trim 13, offset 14 and DONE at period 84 as the power-up one does.
    * - T7
      - Two whole-code searches can't round the mean of the halves to half an LSB.
      - medium
-     - Tried: CHOP toggling every period in the fine pass, one search of the RMS. Not taken, because each CHOP edge lets ICAL float and then spike, and the squarer averaged 4.5 percent high in steady chopping at typ. A switch with fast DIR and LINK and an amplifier that holds the ICAL pin at X brings that to -0.08 to +0.06 percent over the corners, on the steady-chop deck only (design note "Chopping within a fine trial"). The per-polarity searches stay until the converter benches have run with both.
-     - logic.bench_failures against the RMS code of both halves
-     - Open, listed: 15 loaded codes lie up to 0.93 LSB from the RMS code of both halves, against 0.5 LSB plus the half step's departure from it.
+     - The fine pass toggles CHOP every period and one search rounds the RMS of both halves, decided on CN over one whole chopping cycle. kosa_cal_switch got a fast DIR and LINK and a servo that holds the ICAL pin at X, because the first attempt let ICAL float and spike at each CHOP edge (4.5 percent high at typ). The polarity pass sets the offset trim (design note "Chopping within a fine trial").
+     - logic.bench_failures against the RMS code of both halves; chop.isq_ratio; window.window_wrong; the converter's codes beside the model's
+     - Met in the logic: every loaded code within 0.54 LSB of the RMS code, against 0.56 allowed. chop_isq 0.99916 to 1.0005 over the corners. See the table below for the review of the change (K1 to K8).
    * - T8
      - The model's squarer node depends on its time step (-10.95 percent at 50 ns against -7.35 percent at 0.5 ns, 50 nA and 1 MHz), its charge is fitted without GN's load in place, and a missing or NaN parameter passes.
      - high
@@ -304,3 +305,68 @@ T6 to T9 concern the logic, its bench, the model and the flow.
      - Each corner extracted in its own session (RC x1.11 slow, x0.89 fast), an unannotated loaded net fails, COMP and rst_n bounded by set_max_delay -ignore_clock_latency with their hold checks removed.
      - flow.violations, flow.worst_slack_ns
      - Met: violations 0, worst slack 0.174 ns (hold at the fast corner, min RC), setup about 9,373 ns at the slow corner.
+
+The change of the calibration to a chopped fine pass (T7) was read by a
+reviewer against the specification, with the logic bench and a generic
+synthesis run in Icarus and two experiments on the model; no transistor
+simulation was run for the review. Its findings, each with the fix taken and
+the result today:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 16 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result today
+   * - K1
+     - LIMIT rose whenever a polarity code ended at 0 or 31, so trimmable parts with a large offset were flagged (24 of 274 on the logic bench, for example gain 1.01 with 14 nA of offset).
+     - high
+     - At period 84 a clipped polarity code is rebuilt from the fine code through the other half, and LIMIT rises only if both clipped, the offset passes 15 nA or the fine code ended at 0 or 31.
+     - logic.bench_failures (its cases include gains 0.97 to 1.05 with 14 to 20 nA of offset)
+     - Met: 0 failed checks.
+   * - K2
+     - A fine decision integrates on CN, which stays linear only over a few hundred mV, and the model had no rails. With the halves 4 percent apart (estimated from the model's worst part) a decision could come out wrong.
+     - medium
+     - Its own bench, window, with the halves through the filter's 17.5 us in both orders, and planted rails on CN in the logic bench's model.
+     - window.window_wrong (1.5 percent), window.window_wide_wrong (4 percent), logic.bench_failures with the rails
+     - Met at 1.5 percent at every corner. At 4 percent 2 of 4 decisions are wrong at slow_cold and fast_hot (listed), because the sink and trim currents move with CN by about as much as is decided. The logic bench with the rails has 0 failures, but its model doesn't carry that dependence.
+   * - K3
+     - The ICAL pin servo had no stability run, and G2 is not held while the servo's tail is off.
+     - medium
+     - A 2 nA step of ICAL in the mirror phase, and G2 read over a 350 us direct phase. No change to the circuit.
+     - switch.servo_overshoot_pct, switch.g2_droop_mv
+     - Met: overshoot 5.8 to 9.8 percent over the corners. G2 sags 44, 63 and 219 mV at typ, slow_cold and fast_hot over the direct phase (a figure), so the first mirror phase after the positive half rings for about 20 us, which the negative half's settling covers.
+   * - K4
+     - The first negative decision came 47 us after CHOP rose, against a loop time constant of 18 us, and the negative code was up to 0.9 code off with 6 nA of offset.
+     - medium
+     - A wait of three periods and a free period after the positive half, so each half settles two and a half periods before its first decision.
+     - logic.bench_failures, which now checks both polarity codes against the planted halves
+     - Met: 0 polarity codes off.
+   * - K5
+     - The chopped mean square had no committed row, so a switch that spikes the squarer again would pass.
+     - low
+     - A chop bench, kosa_core in place with CHOP toggling every period, against the halves held apart, and the planted fault slow_direct.
+     - chop.isq_ratio; planted fault slow_direct
+     - Met: 0.99916 to 1.0005 over the corners. slow_direct reads 1.0435 at typ.
+   * - K6
+     - The 1 us print step of the calibration transients was checked on one mismatch seed only.
+     - low
+     - The accuracy calibration at slow_cold and fast_hot was run at 200 ns as well.
+     - codes, offsets and bias fingerprint at both steps
+     - Met: the same codes (19 and 12), offsets (-1) and fingerprints within 1 uV.
+   * - K7
+     - Stale text: the RTL header, the open items, the bench's comment on LIMIT, and a gate count that the divider raised from 547 to 892 in a generic synthesis.
+     - low
+     - Texts updated, the flow rerun in CI for the area.
+     - flow.violations, flow.worst_slack_ns
+     - See the flow rows of the README.
+   * - K8
+     - The servo's input gate sits on X in normal operation and could leak into it at fast_hot.
+     - low
+     - None needed.
+     - switch.leak_x_pa
+     - Met: 13.8 pA at fast_hot against 50 pA.

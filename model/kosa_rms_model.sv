@@ -5,9 +5,10 @@
 // first-order loss at the input node. The squarer's input node follows r with the charge
 // C n UT of GN, the squarer gives Isq = K r^a / Iout^(a-1), and the log-domain filter
 // integrates C xi UT d(ln Iout)/dt = Isq - Iout, with the start-up injector below its
-// threshold. The output mirror scales Iout by the copy ratio and the trim table, and the
-// comparator trips at the reference plus its offset. Parameters come from the block runs
-// of this corner.
+// threshold. The output mirror scales Iout by the copy ratio and the trim table. The
+// comparator integrates the delivered output less the reference and its offset while EQ is
+// low, as CN does, and reads high when that charge is positive. The charge stops at CN's
+// rails where a testbench sets them. Parameters come from the block runs of this corner.
 
 module kosa_rms_model #(
     parameter int LEVELS = 10
@@ -47,6 +48,10 @@ module kosa_rms_model #(
     real reference;
     real comp_offset;
 
+    // CN's linear range as charge from the trip point, none while both are zero
+    real comparator_low = 0.0;
+    real comparator_high = 0.0;
+
     // start-up injector, and the squarer's largest branch current, which only bounds
     // the first steps out of Iout = 0
     real start_threshold = 5e-9;
@@ -63,6 +68,7 @@ module kosa_rms_model #(
     real isq;
     real iout = 1e-12;
     real delivered;
+    real comparator_charge = 0.0;
 
     // the tables, by column: gains against |x|, then K and the copy ratio against Iout
     localparam int GAIN_POS = 0, GAIN_NEG = 1, K_SQUARE = 2, COPY_RATIO = 3;
@@ -229,10 +235,14 @@ module kosa_rms_model #(
         iout = iout * $exp((isq - iout) * step_ns * 1e-9 / (capacitance * xi_ut));
 
         delivered = iout * lookup(COPY_RATIO, iout) * trim_gain[trim];
+        if (equalise) comparator_charge = 0.0;
+        else          comparator_charge = comparator_charge + (delivered - reference * (1.0 + comp_offset)) * step_ns * 1e-9;
+        if (comparator_low < 0.0 && comparator_charge < comparator_low) comparator_charge = comparator_low;
+        if (comparator_high > 0.0 && comparator_charge > comparator_high) comparator_charge = comparator_high;
         steps++;
     end
 
     assign out  = delivered;
-    assign comp = !equalise && delivered > reference * (1.0 + comp_offset);
+    assign comp = !equalise && comparator_charge > 0.0;
 
 endmodule

@@ -22,6 +22,11 @@ module kosa_cal_tb #(
     localparam real COPY = 0.96;
     localparam real SQUARE = 1.08;
 
+    // CN's linear range for a fine decision, about 180 fF from 0.25 V under the trip point to
+    // 0.35 V over it, read from the decide bench's window runs
+    localparam real COMPARATOR_LOW = -45e-15;
+    localparam real COMPARATOR_HIGH = 63e-15;
+
     // schedule in periods from the rise of CAL
     localparam int DONE_PERIOD = 84;
     localparam int FINE_START = 24;
@@ -33,8 +38,9 @@ module kosa_cal_tb #(
     localparam real GUARD = 0.02;
 
     // failure kinds
-    localparam int CODE = 0, SCHEDULE = 1, LIMIT = 2, CHOP = 3, EQ = 4, QUIET = 5, OFFSET = 6, CASES = 7;
-    localparam int KINDS = 8;
+    localparam int CODE = 0, SCHEDULE = 1, LIMIT = 2, CHOP = 3, EQ = 4, QUIET = 5, OFFSET = 6, CASES = 7,
+                   POLARITY = 8;
+    localparam int KINDS = 9;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
@@ -70,6 +76,8 @@ module kosa_cal_tb #(
     int    codes_checked;
     real   worst_code;
     string worst_code_case;
+    real   widest_halves;
+    string widest_halves_case;
     int    clock_limit;
     int    clocks;
 
@@ -137,16 +145,18 @@ module kosa_cal_tb #(
 
     // expected schedule
     function automatic logic chop_at(input int period);
-        if (period < 2) return 1'b0;
-        if (period < 4) return 1'b1;
-        if (period < 14) return 1'b0;
+        if (period < 1) return 1'b1;
+        if (period < 12) return 1'b0;
         if (period < FINE_START) return 1'b1;
-        if (period < DONE_PERIOD) return (period - FINE_START) % 12 >= 6;
+        if (period < DONE_PERIOD) return (period - FINE_START) % 2 == 1;
         return 1'b0;
     endfunction
 
-    // CAL rises with period 0, and the equaliser's first pulse comes one period later.
+    // CAL rises with period 0, and the equaliser's first pulse comes one period later. A fine
+    // decision integrates over slot periods 9 and 10 of its bit, which have no pulse.
     function automatic logic equalise_at(input int period);
+        if (period >= FINE_START && (period - FINE_START) % 12 >= 9 && (period - FINE_START) % 12 <= 10)
+            return 1'b0;
         return period >= 1 && period < DONE_PERIOD;
     endfunction
 
@@ -216,6 +226,8 @@ module kosa_cal_tb #(
         converter.capacitance = 104e-12;
         converter.reference = REFERENCE * (1.0 + HALF_STEP);
         converter.comp_offset = own_offset;
+        converter.comparator_low = COMPARATOR_LOW;
+        converter.comparator_high = COMPARATOR_HIGH;
         converter.start_threshold = 5e-9;
         converter.start_current = 200e-9;
         converter.isq_limit = 3e-6;
@@ -344,8 +356,8 @@ module kosa_cal_tb #(
 
         // What the planted part needs: the offset code that balances the halves, and the code
         // of the RMS of both there. A part is out of reach when that offset lies beyond the trim's
-        // +-15 codes or that code beyond 0 to 31. LIMIT is also raised, by design, when a search
-        // ends at 0 or 31, so near the ends of either range LIMIT may go either way.
+        // +-15 codes or that code beyond 0 to 31. LIMIT is also raised, by design, when the fine
+        // search ends at 0 or 31, so near the ends of either range LIMIT may go either way.
         balance = balanced_offset();
         balanced_code = rms_code(balance);
         must_clear = $abs(balance - 16.0) <= 14.5 && balanced_code >= 2.0 && balanced_code <= 29.0;
@@ -353,6 +365,32 @@ module kosa_cal_tb #(
         if (limit !== 1'b1 && limit !== 1'b0 || limit === 1'b1 && must_clear || limit === 1'b0 && must_raise)
             fail(LIMIT, 1.0, $sformatf("LIMIT %b where the part needs offset code %.2f and code %.2f, loaded %0d and %0d, at %s",
                                        limit, balance, balanced_code, loaded, loaded_offset, label));
+
+        // Each polarity code, read inside kosa_cal, rounds its half at offset code 16 unless that
+        // half lies beyond the output trim.
+        for (int half = 0; half < 2; half++) begin
+            real   ideal;
+            int    found;
+            ideal = half_code(half[0], 16.0);
+            found = half == 0 ? logic_under_test.code_pos : logic_under_test.code_neg;
+            allowed = 0.5 + $abs(HALF_STEP * (84.0 + ideal) - 0.5) + GUARD;
+            if (ideal >= 0.0 && ideal <= 31.0 && $abs($itor(found) - ideal) > allowed)
+                fail(POLARITY, $abs($itor(found) - ideal),
+                     $sformatf("%s code %0d against %.3f, allowed %.3f, at %s",
+                               half == 0 ? "positive" : "negative", found, ideal, allowed, label));
+        end
+
+        // how far apart the halves were while the fine pass decided, the swing CN must take
+        if (limit === 1'b0) begin
+            real high;
+            real low;
+            high = half_output(1'b0, $itor(fine_offset));
+            low = half_output(1'b1, $itor(fine_offset));
+            if ($abs(high - low) / (high + low) > widest_halves) begin
+                widest_halves = $abs(high - low) / (high + low);
+                widest_halves_case = label;
+            end
+        end
 
         // each half within one LSB of their mean at the loaded offset trim
         code_pos = half_code(1'b0, $itor(loaded_offset));
@@ -398,6 +436,7 @@ module kosa_cal_tb #(
         kind_name[QUIET] = "after DONE";
         kind_name[OFFSET] = "halves apart at the loaded offset trim";
         kind_name[CASES] = "calibrations";
+        kind_name[POLARITY] = "polarity codes";
 
         // 0.80 to 1.25 in 0.01 steps, and 0.002 steps about each end of the trim range
         count = 0;
@@ -428,6 +467,8 @@ module kosa_cal_tb #(
 
         $display("# %0d calibrations of %0d planned, loaded code checked in %0d", cases_run, planned, codes_checked);
         $display("# worst |loaded - ideal| %.3f LSB: %s", worst_code, worst_code_case);
+        $display("# halves up to %.2f %% either side of their mean in a fine pass without LIMIT: %s",
+                 100.0 * widest_halves, widest_halves_case);
         failed = 0;
         for (int kind = 0; kind < KINDS; kind++)
             if (failures[kind] > 0) begin

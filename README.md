@@ -61,7 +61,7 @@ electrode live.
 | follower_phase_margin, nodeb_phase_margin | at least 45 deg | 84.0 deg, 63.8 deg | slow_cold, typ | met where the loop has gain |
 | loops_gain: bias points with no loop gain | 0 | 2 | slow_cold, fast_hot | pending (follower amplifier at its rail at +-200 nA) |
 | decide_wrong: comparator decisions one period after a change | 0 | 0 | all corners | met |
-| trip_offset: delivered output at the trip over 100 nA, less one | 0.2 to 0.8 % | 0.45 to 0.53 % | all corners | met |
+| trip_offset: delivered output at the trip over 100 nA, less one | 0.2 to 0.8 % | 0.45 to 0.60 % | all corners | met |
 | trim steps, codes 0 to 31 | 0.8 to 1.2 % | 0.998 to 1.001 % | all corners | met, trim extracted |
 | iin_park_rail: V(IIN) inside the rails while parked, 100 nA DC | at least 0 mV | 122 mV | slow_cold | met |
 | iin_park_rail_sine: the same with a 200 nA, 50 kHz sine | at least 0 mV | 61 mV | slow_cold | met |
@@ -139,17 +139,25 @@ periods of the 32 kHz clock from there.
 
 | Periods | What happens |
 |---|---|
-| 0 to 3 | the loop starts, CHOP toggles every two periods |
-| 4 to 13 | coarse pass, CHOP low: bits 4 to 1 of the positive polarity's code, 3 periods for the first trial and 2 for the others |
-| 14 to 23 | the same for the negative polarity, CHOP high |
-| 24 | the offset trim takes half the difference of the two coarse codes (one code is about one nA at 100 nA) |
-| 24 to 83 | fine pass, bits 4 to 0 with 12 periods each: 6 periods of each polarity, each with its own trial code |
-| 84 (2.625 ms) | CAL falls, TRIM takes the rounded mean of the two fine codes, the offset trim adds half their remaining difference, DONE rises, and LIMIT rises if a fine code ends at 0 or 31 or the offset trim saturates |
+| 0 to 2 | the loop starts, CHOP high in period 0 and low after |
+| 3 to 12 | polarity pass, CHOP low: bits 4 to 0 of the positive half's code, 2 periods a trial |
+| 12 to 23 | CHOP high from period 12, the same for the negative half from period 14 |
+| 24 | the offset trim takes the input offset estimated from the two codes n and p, 100 (n - p) / (168 + n + p) nA, rounded |
+| 24 to 83 | fine pass, CHOP toggling every period: bits 4 to 0 of one search, 12 periods a bit |
+| 84 (2.625 ms) | CAL falls, TRIM keeps the fine code f and DONE rises. A polarity code that ended at 0 or 31 is replaced through f, so the offset trim takes 100 (f - p) / (84 + p) or 100 (n - f) / (84 + n) nA from the other half. LIMIT rises if both polarity codes or the fine code ended at 0 or 31, or if the offset passes 15 nA |
 
 EQ is high for the first half of periods 1 to 83, which shorts the
 comparator's input node to its first inverter's output, so that every trial
-starts from the trip point. Period 0, at whose start CAL rises, has no pulse. COMP passes one flop and is taken into the search
-registers at the next rising edge. After DONE nothing toggles.
+starts from the trip point. Period 0, at whose start CAL rises, has no pulse,
+and neither have periods 9 and 10 of each fine bit. A polarity decision is
+COMP at the end of a period, taken through one flop into the search
+registers at the next rising edge. A fine decision integrates the delivered
+output less the reference on the comparator's input node over one whole
+chopping cycle, from the middle of period 8 of the bit to the middle of period
+10, where a falling edge takes COMP, and is applied at the end of period 11.
+The filter thus carries both halves, and the search rounds their RMS with the
+comparator's half step, as a symmetric signal sees them. After DONE nothing
+toggles.
 
 ## Layout of the repository
 
