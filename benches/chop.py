@@ -8,9 +8,9 @@ from measure import waves
 from model import STATIC, block_deck, levels, probed_core, run, set_levels
 
 PERIOD = 31.25e-6
-POSITIVE_END = 400e-6
-NEGATIVE_END = 600e-6
-STOP = 1300e-6
+POSITIVE_END = 250e-6
+NEGATIVE_END = 400e-6
+STOP = 650e-6
 HELD_READ = 20e-6
 
 # the last two chopping cycles, whole cycles

@@ -75,13 +75,6 @@ def spiceinit(folder):
 # of CAL with a time step too small.
 OPTIONS = "method=gear reltol=1e-4 gmin=1e-13"
 
-# A calibration with a quiet electrode only has to reach the same decisions, and reltol 1e-3
-# takes a third fewer steps there. Codes, offsets and the bias fingerprint came out identical to
-# reltol 1e-4 in the seeds compared. With the sine on the electrode at slow_cold it stopped
-# with a time step too small, so only the mismatch run uses it (design note "Calibration
-# sessions at reltol 1e-3").
-QUIET_CALIBRATION_OPTIONS = "method=gear reltol=1e-3 gmin=1e-13"
-
 
 def deck(title, body, control, options=OPTIONS, logic=True):
     env = environment()
@@ -273,7 +266,7 @@ def case_plan(amplitude, frequency):
     return {"window": window, "stop": stop, "step": period / 40}
 
 
-def converter_run(name, cases, untrimmed=(), electrode=None, calibration_options=OPTIONS):
+def converter_run(name, cases, untrimmed=(), electrode=None):
     """Calibrate with kosa_cal, then run each (amplitude, frequency) case at the code found.
 
     Cases in untrimmed run last, at the reset code 16 and no offset trim. Calibration and the cases are
@@ -290,8 +283,7 @@ def converter_run(name, cases, untrimmed=(), electrode=None, calibration_options
     if electrode:
         control = "save v(iin) v(cal)\n" + control
         bench = electrode_param(*electrode)
-    calibration = run(f"{name}_cal", deck(f"{name}: calibration by kosa_cal", bench, control,
-                                          options=calibration_options))
+    calibration = run(f"{name}_cal", deck(f"{name}: calibration by kosa_cal", bench, control))
     code = int(round(printed(calibration, "code")))
     offset = int(round(printed(calibration, "offset")))
 

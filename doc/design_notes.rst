@@ -385,8 +385,11 @@ and both bias fingerprints came out exactly as at reltol 1e-4, and all ten
 seeds ran through in a CI run. The accuracy run's calibration at slow_cold,
 with the sine on the electrode and the park's floor device, stopped at 141 us
 with a time step too small, where a maximum step of 100 ns or reltol 1e-4 ran
-on. So the mismatch run calibrates at reltol 1e-3 and the accuracy run at
-1e-4.
+on. So the mismatch run calibrated at reltol 1e-3 and the accuracy run at
+1e-4. With the chopped fine pass one mismatch seed (6) then stopped with a time
+step too small at a CHOP edge 1.73 ms in, at reltol 1e-3 and a 1 us print
+step, while reltol 1e-4 ran through with the same code and offset. Every
+calibration now runs at reltol 1e-4.
 The held sines, whose errors are read to a few hundredths of a percent, stay at
 reltol 1e-4, and so does the start-up run. At reltol 1e-3 it gave the same
 final error at slow_cold (0.951 percent), but a later run of it, with another
@@ -394,7 +397,9 @@ cell changed, stopped with a time step too small 6 us after a fall of CHOP.
 
 KLU in place of ngspice's default solver was 2.5 times slower on this netlist,
 and a maximum step of 1 us in place of 200 ns cut the steps by a quarter but
-not the run time.
+not the run time. A later trial of the 1 us step on mismatch seed 1 took 306 s
+against 419 s with the same results, and it is now used (see "Run time of the
+whole sign-off").
 
 Two smaller savings go with it. The offset trim's units are written as one
 device for each bit with ng fingers (39 instances fewer), which gives the
@@ -987,3 +992,29 @@ series at the replica or at VCP the same deck reads 37 to 51 pA before the
 change and 40 to 56 pA after it, so we see no effect of XMgo on it. Solved
 at a reltol of 1e-6 instead of 1e-4, that point reads 47.7 pA at ff_low, and
 the leakage bench now solves it so.
+
+Run time of the whole sign-off
+------------------------------
+
+The whole sign-off takes longer than the 30 minutes that CI aims at on 8
+cores. The converter benches are most of it: every corner's accuracy run is
+a calibration of 2.75 ms in d_cosim and six held sines, the start-up run is a
+calibration from a zero filter, the mismatch run is ten calibrations with
+their held sines, and the model bench holds its own sines on transistors. Most
+of each step goes into loading the PSP devices (34 of 37 s in a held sine at
+typ), so the cost follows the step count. We tried three cuts:
+
+- ngspice's KLU solver made a mismatch calibration slower, not faster, as it
+  had before (design note "Calibration sessions at reltol 1e-3").
+- A print step of 1 us in place of 200 ns took a quarter off a calibration
+  with the same codes, and it is kept. The chopped fine pass then added about
+  as much back, and the mismatch calibrations went back to reltol 1e-4.
+- Starting the three windows of a held sine one or two time constants in,
+  instead of three, moved the 100 kHz readings of the accuracy run at typ by
+  up to 0.04 and 0.10 percentage points (the 1 and 2 MHz ones by 0.01), so it
+  was not taken.
+
+The chop, window and servo checks added with the chopped fine pass cost about
+another two minutes, and the planted fault slow_direct, which reruns the chop
+bench at every corner, made the faults' stage longer, so the chop bench holds
+each state only as long as it needs (its figures moved by less than 0.0001).

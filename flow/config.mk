@@ -22,9 +22,9 @@ export SLOW_LIB_FILES = $(LIBERTY_DIR)/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export CORNERS        = slow fast
 
-# floorplan
-export DIE_AREA      = 0 0 145.92 151.2
-export CORE_AREA     = 17.76 18.9 128.16 132.3
+# floorplan, about 45 percent of the core in cells, most of them the offset estimate's divider
+export DIE_AREA      = 0 0 204.48 207.9
+export CORE_AREA     = 17.76 18.9 186.72 189.0
 export PLACE_DENSITY = 0.55
 
 # timing repair and clock tree
