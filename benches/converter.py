@@ -75,8 +75,28 @@ def spiceinit(folder):
 # of CAL with a time step too small.
 OPTIONS = "method=gear reltol=1e-4 gmin=1e-13"
 
+# A calibration that stops with a time step too small is run once more at the other tolerance.
+# The stops come at CHOP edges and in the direct phase, while the ICAL servo's tail is off and its
+# nodes TS and DL drift on leakage alone, and which tolerance stops depends on the draw: of the ten
+# mismatch seeds, 2 and 5 stop at reltol 1e-4 and 6 at 1e-3. Where both ran through they loaded the
+# same code and offset (design note "Calibration stops in the mismatch run").
+LOOSE_OPTIONS = "method=gear reltol=1e-3 gmin=1e-13"
+# the accuracy and electrode runs calibrate at 1e-4 first (their slow_cold calibration stopped at
+# 1e-3), the mismatch run at 1e-3 first, which takes a third fewer steps
+TIGHT_FIRST = (OPTIONS, LOOSE_OPTIONS)
+LOOSE_FIRST = (LOOSE_OPTIONS, OPTIONS)
 
-def deck(title, body, control, options=OPTIONS, logic=True):
+
+def probed_core():
+    text = inline(ROOT / "cells/kosa_core.spice")
+    for line, probed in PROBED_CORE:
+        if text.count(line) != 1:
+            raise SimulationError(f"kosa_core has no single '{line}' for the charge probes")
+        text = text.replace(line, probed)
+    return text
+
+
+def deck(title, body, control, options=OPTIONS, logic=True, probes=False):
     env = environment()
     wrapper = inline(ROOT / "benches/include/kosa_cal_cosim.spice")
     if not logic:
@@ -92,7 +112,7 @@ def deck(title, body, control, options=OPTIONS, logic=True):
         f"* {title}",
         Path(env["SIGNOFF_HEADER"]).read_text(),
         Path(env["SIGNOFF_NETLIST"]).read_text(),
-        inline(ROOT / "cells/kosa_core.spice"),
+        probed_core() if probes else inline(ROOT / "cells/kosa_core.spice"),
         inline(ROOT / "benches/include/pins.spice"),
         wrapper,
         body,
@@ -226,11 +246,18 @@ CASE = """
 alterparam apk={apk}
 alterparam frq={frq}
 reset
-save i(vels) i(vload){probes}
+save i(vels) i(vload) i(v.xdut.vsq) i(v.xdut.vlog){probes}
 tran {step} {stop} 0 {step}
-{fingerprint}wrdata {file} i(vels) i(vload)
+{fingerprint}wrdata {file} i(vels) i(vload) i(v.xdut.vsq) i(v.xdut.vlog)
 destroy all
 """
+
+# Zero-volt probes on VCP for the held sessions: Isq into the squarer and Iout out of the log
+# device. Their means over the settled windows give the filter's charge balance.
+PROBED_CORE = [
+    ("Xsqdiv VDD VSS GN VCP IFB", "Vsq VCP VCP_SQ 0\nXsqdiv VDD VSS GN VCP_SQ IFB"),
+    ("Xlpf VDD VSS VCP IFB", "Vlog VCP_LOG VCP 0\nXlpf VDD VSS VCP_LOG IFB"),
+]
 
 
 # V(IIN) while it is parked, from the rise of CAL to the end of the calibration
@@ -266,13 +293,18 @@ def case_plan(amplitude, frequency):
     return {"window": window, "stop": stop, "step": period / 40}
 
 
-def converter_run(name, cases, untrimmed=(), electrode=None):
+def reltol(options):
+    return re.search(r"reltol=\S+", options).group(0)
+
+
+def converter_run(name, cases, untrimmed=(), electrode=None, tolerances=TIGHT_FIRST):
     """Calibrate with kosa_cal, then run each (amplitude, frequency) case at the code found.
 
     Cases in untrimmed run last, at the reset code 16 and no offset trim. Calibration and the cases are
     two ngspice sessions on the same devices, checked to carry the same mismatch draw.
     With electrode = (amplitude, frequency) that sine stays on the electrode through the calibration,
     and the highest and lowest V(IIN) while it is parked come back as iin_rail_mv.
+    tolerances holds the calibration's solver options, the first and the one for a rerun after a stop.
     Returns the code, limit, and for each case the true RMS of the electrode current
     and the settled mean of I(OUT), both over whole periods.
     """
@@ -283,7 +315,18 @@ def converter_run(name, cases, untrimmed=(), electrode=None):
     if electrode:
         control = "save v(iin) v(cal)\n" + control
         bench = electrode_param(*electrode)
-    calibration = run(f"{name}_cal", deck(f"{name}: calibration by kosa_cal", bench, control))
+    retry = ""
+    first, second = tolerances
+    try:
+        calibration = run(f"{name}_cal", deck(f"{name}: calibration by kosa_cal", bench, control, options=first))
+    except SimulationError as exc:
+        if "timestep too small" not in str(exc).lower():
+            raise
+        stop = re.search(r"time = ([0-9.eE+-]+)", str(exc))
+        at = f" at {float(stop.group(1)) * 1e6:.1f} us" if stop else ""
+        retry = f"calibration at {reltol(first)} stopped with a time step too small{at}, rerun at {reltol(second)}"
+        calibration = run(f"{name}_cal_retry", deck(f"{name}: calibration by kosa_cal, {reltol(second)}", bench,
+                                                    control, options=second))
     code = int(round(printed(calibration, "code")))
     offset = int(round(printed(calibration, "offset")))
 
@@ -299,7 +342,8 @@ def converter_run(name, cases, untrimmed=(), electrode=None):
         if abs(first - second) > 100e-6:
             raise SimulationError(f"the two sessions drew different devices ({node} {first} and {second})")
 
-    result = {"code": code, "offset": offset, "limit": int(round(printed(calibration, "limit"))), **held}
+    result = {"code": code, "offset": offset, "limit": int(round(printed(calibration, "limit"))), "retry": retry,
+              **held}
     if electrode:
         result["iin_rail_mv"] = printed(calibration, "iin_rail_mv")
     if printed(calibration, "done") < 0.5:
@@ -333,31 +377,35 @@ def held_run(name, code, offset, cases, untrimmed=()):
         control.append("alterparam fixcode=16\nalterparam fixoffset=0")
         for amplitude, frequency in untrimmed:
             add_case(amplitude, frequency, True)
-    output = run(name, deck(f"{name}: kosa_core at a held code", BENCH, "\n".join(control), logic=False))
+    output = run(name, deck(f"{name}: kosa_core at a held code", BENCH, "\n".join(control), logic=False, probes=True))
 
     result = {"cases": [], "untrimmed": []}
     folder = Path(environment()["SIGNOFF_DIR"])
     for plan in plans:
-        true, measured, _ = case_reading(folder, plan)
+        true, measured, _, balance = case_reading(folder, plan)
         entry = {"amplitude": plan["amplitude"], "frequency": plan["frequency"], "true": true,
-                 "measured": measured, "error": 100.0 * (measured - true) / true}
+                 "measured": measured, "error": 100.0 * (measured - true) / true, "balance": balance}
         result["untrimmed" if plan["untrimmed"] else "cases"].append(entry)
     return result, output
 
 
 def case_reading(folder, plan):
     """A held case's true RMS of the electrode current over its last window, the settled mean of
-    I(OUT) over its last three windows, and the number of points read."""
-    table = waves.read_table(Path(folder) / plan["file"], ["iel", "iout"])
+    I(OUT) over its last three windows, the number of points read, and the filter's charge
+    balance, mean Iout over mean Isq on VCP over the same three windows."""
+    table = waves.read_table(Path(folder) / plan["file"], ["iel", "iout", "isq", "ilog"])
     t, stop, window = table["x"], plan["stop"], plan["window"]
     means = [waves.mean(t, table["iout"], stop - (k + 1) * window, stop - k * window) for k in (2, 1, 0)]
     true = waves.rms(t, table["iel"], stop - window, stop)
-    return true, waves.settled(means), len(t)
+    balance = waves.mean(t, table["ilog"], stop - 3 * window, stop) / waves.mean(t, table["isq"], stop - 3 * window, stop)
+    return true, waves.settled(means), len(t), balance
 
 
 def report(result, stream=sys.stdout):
+    if result["retry"]:
+        print(f"# {result['retry']}", file=stream)
     runs = [("16, offset 0", case) for case in result["untrimmed"]]
     runs += [(f"{result['code']}, offset {result['offset']:+d}", case) for case in result["cases"]]
     for code, case in runs:
         print(f"# code {code}, {case['amplitude'] * 1e9:.0f} nA peak, {case['frequency'] / 1e3:.0f} kHz: true "
-              f"{case['true'] * 1e9:.3f} nA, out {case['measured'] * 1e9:.3f} nA, {case['error']:+.2f} %", file=stream)
+              f"{case['true'] * 1e9:.3f} nA, out {case['measured'] * 1e9:.3f} nA, {case['error']:+.2f} %, charge balance {case['balance']:.4f}", file=stream)

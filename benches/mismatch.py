@@ -1,7 +1,7 @@
 """mismatch: one fixed-seed sample at 20, 50 and 100 nA peak, 100 kHz, before and after calibration."""
 import sys
 
-from converter import SimulationError, converter_run, report
+from converter import LOOSE_FIRST, SimulationError, converter_run, report
 from measure import waves
 
 CASES = [(20e-9, 100e3), (50e-9, 100e3), (100e-9, 100e3)]
@@ -10,7 +10,7 @@ UNTRIMMED = [(100e-9, 100e3)]
 
 def main():
     try:
-        result = converter_run("mismatch", CASES, untrimmed=UNTRIMMED)
+        result = converter_run("mismatch", CASES, untrimmed=UNTRIMMED, tolerances=LOOSE_FIRST)
     except (SimulationError, waves.MeasureError) as exc:
         print(f"mismatch failed: {exc}", file=sys.stderr)
         return 1

@@ -675,16 +675,18 @@ def held_sines(name, code, offset, cases):
         plans.append(plan)
         control.append(CASE.format(apk=amplitude, frq=frequency, step=f"{plan['step']:.6g}",
                                    stop=f"{plan['stop']:.9g}", file=plan["file"], probes="", fingerprint=""))
-    _, wall = run(name, deck(f"{name}: kosa_core at a held code", BENCH, "\n".join(control), logic=False))
+    _, wall = run(name, deck(f"{name}: kosa_core at a held code", BENCH, "\n".join(control), logic=False,
+                             probes=True))
 
-    errors, points, simulated = [], 0, 0.0
+    errors, balances, points, simulated = [], [], 0, 0.0
     folder = Path(environment()["SIGNOFF_DIR"])
     for plan in plans:
-        true, measured, count = case_reading(folder, plan)
+        true, measured, count, balance = case_reading(folder, plan)
         errors.append(100.0 * (measured - true) / true)
+        balances.append(balance)
         points += count
         simulated += plan["stop"]
-    return errors, {"wall": wall, "simulated": simulated, "points": points}
+    return errors, {"wall": wall, "simulated": simulated, "points": points, "balances": balances}
 
 
 def main():
@@ -725,6 +727,8 @@ def main():
         differences.append(error - transistor)
         print(f"# {amplitude * 1e9:.0f} nA peak, 100 kHz, code {model['code']}, offset {model['offset']:+d}: "
               f"model {error:+.2f} %, transistors {transistor:+.2f} %, difference {error - transistor:+.2f} pp")
+    balances = costs["model_transistors"]["balances"]
+    print(f"# transistors' charge balance, mean Iout over mean Isq: {' '.join(f'{b:.4f}' for b in balances)}")
     fast_model, fast_fine = model["errors"][len(AMPLITUDES)], model["errors"][len(AMPLITUDES) + 1]
     fast_transistors = transistors[len(AMPLITUDES)]
     print(f"# {FAST[0] * 1e9:.0f} nA peak, 1 MHz: model {fast_model:+.2f} % at a {fast_step * 1e9:.2f} ns step and "

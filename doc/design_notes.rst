@@ -1018,3 +1018,33 @@ The chop, window and servo checks added with the chopped fine pass cost about
 another two minutes, and the planted fault slow_direct, which reruns the chop
 bench at every corner, made the faults' stage longer, so the chop bench holds
 each state only as long as it needs (its figures moved by less than 0.0001).
+
+Calibration stops in the mismatch run
+-------------------------------------
+
+With every mismatch calibration at reltol 1e-4, the clean-clone CI run lost two
+of the ten seeds: seed 2 stopped with a time step too small 66 us into its
+calibration and seed 5 at 2.19 ms, and the rows error_mismatch, mismatch_20n,
+mismatch_50n and mismatch_limit had no value and failed. At reltol 1e-3 both
+run through, while seed 6 stops there (at a CHOP edge 1.73 ms in) and runs
+through at 1e-4. Every stop falls while the ICAL servo's tail is off in the
+direct phase or at a CHOP edge, where its nodes TS and DL move on leakage and
+on the edge's charge alone, so which tolerance stops depends on the draw and
+not on the decisions taken.
+
+A calibration only has to reach the decisions that a tighter one reaches.
+Where both tolerances ran through (seeds 1, 2, 5 and 9 before the chopped fine
+pass, seed 1 after it) they loaded the same code and offset, and at reltol
+1e-3 a calibration takes about two thirds of the time (327 against 496 s for
+seed 1 at typ, the machine loaded with seven runs). So a calibration that
+stops with a time step too small is now run once more at the other tolerance,
+and the bench prints that it was. The mismatch run calibrates at 1e-3 first
+and reruns at 1e-4; the accuracy run keeps 1e-4 first, because its slow_cold
+calibration with the sine on the electrode stopped at 1e-3. The held sines
+stay at 1e-4 in both. Any other failure of a calibration still fails the
+bench, and so does a rerun that stops again.
+
+On these draws two seeds raise LIMIT, and both are listed under
+mismatch_limit. Seed 2 loads code 16 with the offset trim at -15, the end of
+its range (the raw input offset of T5). Seed 6 reads 15.6 percent low before
+trim, beyond the 15 percent that code 31 adds, and loads code 31.
