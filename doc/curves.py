@@ -9,7 +9,8 @@ from pathlib import Path
 
 CORNERS = ["typ", "slow_cold", "fast_hot"]
 COLOURS = {"typ": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
-CASE = re.compile(r"^# code (\d+), offset ([-+]\d+), (\d+) nA peak, (\d+) kHz: true .* ([-+]\d+\.\d+) %$")
+CASE = re.compile(r"^# code (\d+), offset ([-+]\d+), (\d+) nA peak, (\d+) kHz: true .* ([-+]\d+\.\d+) %, "
+                  r"charge balance \d+\.\d+$")
 
 
 class CurveError(RuntimeError):

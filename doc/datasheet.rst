@@ -123,9 +123,8 @@ Every figure comes from the clean-clone run of ``signoff run`` on
 "Extracted core" means kosa_sqdiv, kosa_lpf and kosa_trim simulated as their
 extracted layouts and every other block as its schematic with estimated wire
 loads. Errors are the difference of measured and true RMS over the true RMS, each corner at the code that
-kosa_cal found on transistors (15, 18 and 12 at typ, slow_cold and fast_hot,
-offset trim -1 nA at each). The model calibrates one code higher at every
-corner (16, 19, 13).
+kosa_cal found on transistors (15, 19 and 12 at typ, slow_cold and fast_hot,
+offset trim -1 nA at each). The model calibrates to 16, 18 and 13.
 
 .. list-table::
    :header-rows: 1
@@ -140,31 +139,31 @@ corner (16, 19, 13).
    * - Error after trim, 100 kHz, 20 to 200 nA peak
      - at typ
      - at most 4 %
-     - 3.81 % (at 20 nA)
-     - 3.81 %, typ
+     - 3.80 % (at 20 nA)
+     - 3.80 %, typ
      - extracted core
    * - Error after trim, 100 kHz, 20 to 200 nA peak
      - every corner
      - at most 6 %
-     - 3.81 %
-     - 3.81 %, typ (3.62 slow_cold, 1.60 fast_hot)
+     - 3.80 %
+     - 3.80 %, typ (2.67 slow_cold, 1.59 fast_hot)
      - extracted core
    * - Error after trim, 1 MHz, 50 nA peak
      - every corner
      - at most 15 %
-     - 9.22 %
-     - 10.91 %, slow_cold
+     - 9.21 %
+     - 10.04 %, slow_cold
      - extracted core
    * - Error after trim, 2 MHz, 100 nA peak (stretch)
      - every corner
      - at most 15 %
-     - 12.4 %
-     - 20.8 %, slow_cold (missed)
+     - 12.5 %
+     - 20.0 %, slow_cold (missed)
      - extracted core
    * - Output ripple, 50 kHz, 200 nA peak
      - peak over mean
      - at most 10 %
-     - 6.29 %
+     - 6.35 %
      - 6.35 %, fast_hot
      - extracted core
    * - Start-up, reset to 10 nA out
@@ -177,30 +176,30 @@ corner (16, 19, 13).
      - error
      - at most 3 %
      - 
-     - 1.37 %, fast_hot
+     - 1.38 %, fast_hot
      - extracted core, logic in d_cosim
    * - Error after trim, mismatch, 100 nA peak
      - 10 seeds at typ
      - at most 6 %
      - 
-     - 1.23 %, seed 2
+     - 2.93 %, seed 6
      - extracted core
    * - Error after trim, mismatch, 20 and 50 nA peak
      - 10 seeds at typ
      - at most 6 %
      - 
-     - 6.37 % and 3.65 %, seed 2 (20 nA missed)
+     - 10.7 % and 6.32 %, seed 6, which raises LIMIT (both missed); 6.50 % and 2.96 % over the seeds without LIMIT
      - extracted core
    * - Error before trim, mismatch, 100 nA peak
      - 10 seeds at typ
      - reported
      - 
-     - 0.94 to 13.9 %
+     - 0.27 to 19.3 %
      - extracted core
    * - Power, 200 nA peak in, comparator gated, logic idle
      - typ, 27 C
      - at most 8 uW
-     - 3.92 uW
+     - 3.91 uW
      - 
      - schematic
    * - Trim step, codes 0 to 31
@@ -212,8 +211,8 @@ corner (16, 19, 13).
    * - Comparator trip over 100 nA, less one
      - every corner
      - 0.2 to 0.8 %
-     - 0.53 %
-     - 0.45 %, slow_cold
+     - 0.52 %
+     - 0.45 and 0.59 %, slow_cold and fast_hot
      - schematic
    * - Input loop phase margin, 0 and +-200 nA
      - every corner
@@ -224,14 +223,14 @@ corner (16, 19, 13).
    * - Model against transistors, 20 to 200 nA peak, 100 kHz
      - same code
      - at most 1.5 pp
-     - 0.65 pp
-     - 0.96 pp, fast_hot
+     - 0.61 pp
+     - 0.94 pp, fast_hot
      - model and extracted core
    * - Model against transistors, 50 nA peak, 1 MHz
      - same code
      - reported
-     - 0.45 pp
-     - 2.75 pp, slow_cold
+     - 0.56 pp
+     - 2.52 pp, slow_cold
      - model and extracted core
    * - Calibration time, reset to DONE
      - 32 kHz clock
@@ -243,7 +242,7 @@ corner (16, 19, 13).
      - slow and fast
      - at least 0 ns
      - 
-     - 0.174 ns, hold at fast
+     - 0.183 ns, hold at fast
      - routed, stock flow
 
 Curves
@@ -255,15 +254,17 @@ Error after trim at 100 kHz against amplitude. The dots are the accuracy bench
 of the signoff run, each corner at the code that kosa_cal found on the
 extracted core. The lines are the real-number model, calibrated by the same
 RTL with parameters measured at that corner, at its own code, which is one
-higher than the transistors' at every corner. At the same code the two agree
-within 0.96 pp.
+higher than the transistors' at typ and fast_hot and one lower at slow_cold.
+At the same code the two agree within 0.94 pp.
 
 .. image:: model_error_amplitude.png
 
 .. image:: model_error_frequency.png
 
-The model's error maps, from ``make maps``. Each panel names the model bench
-run whose parameters it used. Above about 300 kHz the squarer's input node GN
+The model's error maps, drawn by ``benches/maps.py`` (the last step of ``make
+maps``) from the parameters that the model bench of the clean-clone CI run
+measured at each corner, copied into ``build/maps``; the caption names each
+parameter file and the model's code. Above about 300 kHz the squarer's input node GN
 can't follow the rectified current near its zero crossings, so small currents
 at high frequency read low. At fast_hot and 10 nA the model reads high, because
 the start-up injector's threshold (6.7 nA of Iout there) lies just under the
@@ -314,10 +315,10 @@ bench.
      - about 28,000
      - planned: 7,000 um2 of gate area times 4, the ratio of box to gate area of the drawn blocks (3.2 to 4.9)
    * - kosa_cal
-     - 22,063
-     - routed, 145.9 x 151.2 um die of the stock flow
+     - 42,511
+     - routed, 204.48 x 207.9 um die of the stock flow
    * - whole core
-     - about 139,000 (0.14 mm2)
+     - about 160,000 (0.16 mm2)
      - drawn blocks plus the planned estimates above, without routing between blocks
 
 The filter capacitor is more than half of the core. The figures for the blocks
@@ -348,21 +349,21 @@ stands in ``signoff/pending`` with its reason.
    * - Row
      - Best figure
      - Cause
-   * - Error at 20 nA peak in the mismatch run
-     - 6.37 % (limit 6 %), seed 2
-     - the squarer's input node loses small signals (T1) and the offset estimate holds some half-gain mismatch
+   * - Error at 20 and 50 nA peak in the mismatch run
+     - 10.7 % and 6.32 % (limit 6 %), seed 6, which raises LIMIT; 6.50 % at 20 nA in seed 1
+     - seed 6 reads 15.6 % low before trim, beyond the range of the output trim; the squarer's input node loses small signals (T1) and the offset estimate holds some half-gain mismatch
    * - LIMIT in the mismatch run
-     - 1 of 10 seeds
-     - an input offset of about 15 nA uses the whole offset trim (T5, A2)
+     - 4 of 10 seeds
+     - an input offset of about 15 nA uses the whole offset trim in three (T5, A2), and one gain lies beyond the output trim
    * - Rectifier headroom and loop law
-     - -278 mV, 3.6 mV to the rail, 4.1 %
-     - the followers lose their drain voltage at full scale (T3), and the slow_cold figure is read at a transient fallback (T4)
-   * - Logic bench
-     - 19 failed checks
-     - the loaded code is rounded twice (T7) and a search can clip at the edge of the trim range (A2)
+     - -121.8 mV (slow_cold), 35.8 mV to the rail (fast_hot), 4.09 % (fast_hot)
+     - the followers lose their drain voltage at full scale (T3), and the headroom bench still solves an operating point by the transient fallback (T4)
+   * - Wide fine-decision window
+     - 2 of 4 decisions wrong at slow_cold and fast_hot with the halves 4 % apart
+     - the sink and trim currents move with the comparator's input node (K2)
    * - Squarer law and filter copy ratio of the drawn blocks alone
      - 1.75 % and 2.09 %, fast_hot
      - level dependence of the squarer, drain voltage and leakage of the copy
    * - 2 MHz stretch row
-     - 20.8 %, slow_cold
+     - 20.0 %, slow_cold
      - the squarer's input node (T1); the row gates nothing

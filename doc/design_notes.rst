@@ -1044,7 +1044,12 @@ calibration with the sine on the electrode stopped at 1e-3. The held sines
 stay at 1e-4 in both. Any other failure of a calibration still fails the
 bench, and so does a rerun that stops again.
 
-On these draws two seeds raise LIMIT, and both are listed under
-mismatch_limit. Seed 2 loads code 16 with the offset trim at -15, the end of
-its range (the raw input offset of T5). Seed 6 reads 15.6 percent low before
-trim, beyond the 15 percent that code 31 adds, and loads code 31.
+With every seed calibrated, the clean-clone CI run gave error_mismatch 2.93
+percent, and four seeds raise LIMIT. Seeds 2 and 9 load the offset trim at
+-15 and seed 5 at +15, the ends of its range (the raw input offset of T5).
+Seed 6 reads 15.6 percent low before trim, beyond the 15 percent that code 31
+adds, loads code 31 and reads 10.7 and 6.32 percent low at 20 and 50 nA peak,
+so mismatch_50n now misses as well as mismatch_20n; of the six seeds without
+LIMIT the worst reads 6.50 percent low at 20 nA (seed 1). The three rows are
+listed. Seed 6 calibrated at 1e-3 stopped 1.73 ms in and was rerun at 1e-4;
+seeds 2 and 5 ran through at 1e-3.

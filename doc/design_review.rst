@@ -53,7 +53,7 @@ single corner or another run is named.
      - medium
      - Nominal untrimmed gain aimed at 1.00 to 1.04, LIMIT raised when a search saturates.
      - mismatch.err_untrimmed_pct, mismatch.limit; logic.bench_failures (untrimmed gains 0.80 to 1.25, with 0.002 steps at the range edges)
-     - Judged from the planted part since T6, LIMIT is right in all 274 calibrations of the logic bench, since a clipped polarity code is rebuilt from the fine code (K1).
+     - Judged from the planted part since T6, LIMIT is right in all 274 calibrations of the logic bench, since a clipped polarity code is rebuilt from the fine code (K1). In the mismatch run sample 6 reads 15.6 percent low before trim, beyond the 15 percent that code 31 adds, and raises LIMIT with code 31 (mismatch_limit, listed).
    * - R6
      - fast_hot, 20 nA peak: off devices on OUT and VCP leak 0.2 to 0.5 nA.
      - medium
@@ -95,7 +95,7 @@ single corner or another run is named.
      - high
      - Offset trim kosa_ztrim at X (-16 to +15 nA, 1 nA steps on a private bias line), set by kosa_cal from the difference of the two polarities' codes, first by a coarse pass and then by the fine one.
      - mismatch at 20, 50 and 100 nA peak (rows mismatch_20n, mismatch_50n, mismatch_limit, error_mismatch)
-     - Met at 50 and 100 nA (worst seed 3.65 and 1.23 percent). The third attempt (design notes) met all three rows with 5.66 percent at 20 nA and no LIMIT, but the cell changes since then drew new devices for every seed, and now seed 2 reads 6.37 percent at 20 nA and seed 1 raises LIMIT with the offset trim at its end (listed, design note "New draws in the mismatch run").
+     - Met at 100 nA (worst seed 2.93 percent). The third attempt (design notes) met all three rows with 5.66 percent at 20 nA and no LIMIT, but the cell changes since then drew new devices for every seed (design note "New draws in the mismatch run"). In the clean-clone CI run four seeds raise LIMIT: 2, 5 and 9 with the offset trim at its end (T5) and 6 with the output trim at code 31, which reads 10.7 and 6.32 percent low at 20 and 50 nA. Of the six seeds without LIMIT the worst reads 6.50 percent at 20 nA (sample 1) and 2.96 percent at 50 nA. mismatch_20n, mismatch_50n and mismatch_limit are listed.
    * - L2
      - The leakage rows measured the output units' own current at VSG = 0 (579 pA at code 0, fast_hot).
      - medium
@@ -207,7 +207,7 @@ Findings of our own
    * - N6
      - The difference of the two polarities' codes holds the rectifier's half-gain mismatch as well as the offset, and one amplitude can't tell them apart. A seed with 8 percent between the halves and 10 nA of offset came out 4.6 nA over-corrected and read low at 20 nA.
      - mismatch at 20 nA
-     - Reduced: the negative half's lower mirror pair went from 2 to 8 um2 a device, which halves its sigma. Still part of the worst seed (6.37 percent at 20 nA, listed).
+     - Reduced: the negative half's lower mirror pair went from 2 to 8 um2 a device, which halves its sigma. Still part of the low readings at 20 nA in the mismatch run (listed).
    * - N7
      - Extra gate area on the rectifier's VBP line slows its input amplifier (47 um2 cost 2.5 percent of mean square at 50 nA and 1 MHz).
      - rectifier.ms_ratio_50n_1m
@@ -231,7 +231,7 @@ Findings of our own
    * - N12
      - A whole CI run took about 47 minutes on 8 cores, against the 30 that the specification aims at. Two thirds of the time was the converter's calibration transients on 780 MOS instances.
      - the CI run
-     - The mismatch run's calibrations at reltol 1e-3, which reached the same codes; the sine calibration folded into the accuracy bench; the unused DC trip sweep dropped; fewer fingers in kosa_lpf and kosa_ztrim (design note "Calibration sessions at reltol 1e-3"). The clean-clone CI run now takes 1,790 s.
+     - The mismatch run's calibrations at reltol 1e-3, which reached the same codes; the sine calibration folded into the accuracy bench; the unused DC trip sweep dropped; fewer fingers in kosa_lpf and kosa_ztrim (design note "Calibration sessions at reltol 1e-3"). The mismatch run calibrates at reltol 1e-3 first again, and a calibration that stops with a time step too small is rerun at the other tolerance (design note "Calibration stops in the mismatch run"). The clean-clone CI run now takes 2,421 s, within the 45 minutes aimed at since the chopped fine pass and its benches, but not within 30.
 
 Review of the drawn core
 ------------------------
@@ -256,31 +256,31 @@ T6 to T9 concern the logic, its bench, the model and the flow.
      - high
      - Not fixed yet. Cut the charge on GN to 40 fF or drive GN, redraw kosa_sqdiv.
      - an error budget in place, accuracy.err_100k_pct, accuracy.err_1m_pct, mismatch.err_20n_pct
-     - Open. In this run at typ after trim: -3.81, -1.75, -0.83 and -0.31 percent at 20, 50, 100 and 200 nA peak, -9.22 percent at 50 nA and 1 MHz; mismatch_20n 6.37 percent (listed). No budget bench is built yet.
+     - Open. In the clean-clone CI run at typ after trim: -3.80, -1.73, -0.82 and -0.30 percent at 20, 50, 100 and 200 nA peak, -9.21 percent at 50 nA and 1 MHz; mismatch_20n 10.7 percent at sample 6, which raises LIMIT, and 6.50 percent at sample 1 (listed). No budget bench is built yet.
    * - T2
      - At the held sines' largest step of T/40 the filter's charge balance is 0.9936 at 100 nA, and the reading moves 0.3 pp at T/200.
      - medium
      - Not fixed yet. A step shown converged, with the charge balance printed by each held run.
      - accuracy, halving the step once at typ
-     - Open. The model bench's own held sines run at T/100, because at typ T/40 read 0.26 pp low at 100 nA and 0.27 pp low at 50 nA and 1 MHz, and T/100 is within 0.02 pp of T/200; the accuracy bench still uses T/40.
+     - Open. Every held sine now prints its charge balance, mean Iout over mean Isq on VCP over the three settled windows. In the clean-clone CI run the accuracy bench, still at T/40, reads 0.9945 to 0.9991 at 100 kHz and 1.0017 to 1.0148 at 1 and 2 MHz; the model bench's held sines at T/100 read 0.9966 to 1.0131 at 100 kHz. At typ, code 15, a step of T/100 moved the accuracy reading at 20 nA from -3.80 to -3.65 percent and at 100 nA from -0.82 to -0.55 percent (balance 0.99955 and 0.99920). The halving run at T/200 is not done yet.
    * - T3
      - The rectifier's followers have no drain voltage at full scale (XMn 17 mV at +200 nA, Z - P 3 mV at -200 nA, slow_cold), and the follower-gate loop has no gain there.
      - high
      - Not fixed yet. Hold Z near ZC instead of D.
      - headroom.vds_margin_mv, headroom.amp_rail_mv, loops.no_loop_gain, headroom.loop_law_pct
-     - Open, listed: headroom_vds -278 mV, headroom_amp_rail 3.6 mV at slow_cold, loops_gain 2, loop_law 4.1 percent at fast_hot.
+     - Open, listed: headroom_vds -121.8 mV at slow_cold, headroom_amp_rail 35.8 mV at fast_hot, loops_gain 2 at slow_cold and fast_hot, loop_law 4.09 percent at fast_hot.
    * - T4
      - The headroom run at slow_cold reads its 0 nA point from ngspice's transient fallback, a power-up snapshot, and the decide, switch and lpf_block benches meet the same fallback at one corner each.
      - high
      - Not fixed yet. Operating points from a settled transient, and a bench whose log holds 'Transient op' fails.
      - headroom, decide, switch, lpf_block; a power-up row
-     - Open. The design note "Second operating point near zero input" describes that snapshot and is not corrected yet.
+     - Open. In the clean-clone CI run signoff still notes the transient fallback in the headroom bench (slow_cold and typ), decide (slow_cold), window (slow_cold) and kosa_lpf's lpf_block (fast_hot). The design note "Second operating point near zero input" is not corrected yet.
    * - T5
      - The offset trim ends at -15 to +11 nA over the ten mismatch seeds, and seed 1 clips and raises LIMIT.
      - medium
      - Not fixed yet. Halve the raw offset, or widen the trim range at the same step.
      - mismatch offset codes, mismatch.limit
-     - Open, listed: mismatch_limit 1 (seed 1).
+     - Open, listed: the offset codes of the ten seeds are +1, -15, -12, -7, +15, 0, -2, -3, -15 and +11, and LIMIT rises in four: samples 2, 5 and 9 with the offset trim at its end, and sample 6 with the output trim at code 31 (15.6 percent low before trim).
    * - T6
      - A kosa_cal whose offset trim never moves gave fewer failed checks than the real one, because the logic bench took its ideal codes at the loaded offset and LIMIT from the RTL's own estimate. EQ was stated three ways.
      - high
@@ -292,19 +292,19 @@ T6 to T9 concern the logic, its bench, the model and the flow.
      - medium
      - The fine pass toggles CHOP every period and one search rounds the RMS of both halves, decided on CN over one whole chopping cycle. kosa_cal_switch got a fast DIR and LINK and a servo that holds the ICAL pin at X, because the first attempt let ICAL float and spike at each CHOP edge (4.5 percent high at typ). The polarity pass sets the offset trim (design note "Chopping within a fine trial").
      - logic.bench_failures against the RMS code of both halves; chop.isq_ratio; window.window_wrong; the converter's codes beside the model's
-     - Met in the logic: every loaded code within 0.54 LSB of the RMS code, against 0.56 allowed. chop_isq 0.99916 to 1.0005 over the corners. See the table below for the review of the change (K1 to K8).
+     - Met in the logic: every loaded code within 0.54 LSB of the RMS code, against 0.56 allowed. chop_isq 0.99922 to 1.0006 over the corners. The transistors load codes 15, 19 and 12 at typ, slow_cold and fast_hot, the model 16, 18 and 13 (the model bench prints both). The mismatch seeds have no model of their own, so their codes are printed by the mismatch bench only. See the table below for the review of the change (K1 to K8).
    * - T8
      - The model's squarer node depends on its time step (-10.95 percent at 50 ns against -7.35 percent at 0.5 ns, 50 nA and 1 MHz), its charge is fitted without GN's load in place, and a missing or NaN parameter passes.
      - high
      - The exact update for constant r, Q = C n UT from GN in place (81 fF and 61.9 mV an e-fold at typ), every parameter counted and bounded on load, NaN or infinite means fail, tables from 2 to 300 nA (the positive half measured up to 280 nA, where the input sink still conducts), the start-up injector and the input offset measured, and a bench that fails on 'Transient op'.
      - model.agree_pp, the model against its own transistors at 50 nA and 1 MHz
-     - Met: model_agreement 0.65, 0.90 and 0.96 pp at typ, slow_cold and fast_hot. At 50 nA and 1 MHz the model reads within 0.003 pp at a tenth of its step, and 0.45, 2.75 and 1.63 pp from its transistors (the rectifier in place loses mean square that the model's static rectifier lacks). The bench takes about 9 minutes a corner.
+     - Met: model_agreement 0.61, 0.73 and 0.94 pp at typ, slow_cold and fast_hot. At 50 nA and 1 MHz the model reads within 0.003 pp at a tenth of its step, and 0.56, 2.52 and 1.66 pp from its transistors (the rectifier in place loses mean square that the model's static rectifier lacks). The bench takes about 10 minutes a corner, 465 to 487 s of it the transistors' held sines.
    * - T9
      - The flow timed slow and fast on one extraction, unannotated nets only printed, and COMP and rst_n had hold checks as synchronous inputs.
      - medium
      - Each corner extracted in its own session (RC x1.11 slow, x0.89 fast), an unannotated loaded net fails, COMP and rst_n bounded by set_max_delay -ignore_clock_latency with their hold checks removed.
      - flow.violations, flow.worst_slack_ns
-     - Met: violations 0, worst slack 0.174 ns (hold at the fast corner, min RC), setup about 9,373 ns at the slow corner.
+     - Met: violations 0, worst slack 0.183 ns (hold at the fast corner, min RC), setup about 9,373 ns at the slow corner.
 
 The change of the calibration to a chopped fine pass (T7) was read by a
 reviewer against the specification, with the logic bench and a generic
@@ -351,7 +351,7 @@ the result today:
      - low
      - A chop bench, kosa_core in place with CHOP toggling every period, against the halves held apart, and the planted fault slow_direct.
      - chop.isq_ratio; planted fault slow_direct
-     - Met: 0.99916 to 1.0005 over the corners. slow_direct reads 1.0435 at typ.
+     - Met: 0.99922 to 1.0006 over the corners. slow_direct reads 1.0159 to 1.0641 over the corners and is caught at each.
    * - K6
      - The 1 us print step of the calibration transients was checked on one mismatch seed only.
      - low

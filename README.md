@@ -29,7 +29,7 @@ every converter bench simulates them as their extracted layouts.
 ## Results
 
 Every figure below comes from `signoff run` on the configurations in
-`signoff/`, run whole by `.ci/run` from a clean clone (2,120 s on 8 cores).
+`signoff/`, run whole by `.ci/run` from a clean clone (2,421 s on 8 cores).
 kosa_sqdiv, kosa_lpf and kosa_trim are simulated as their extracted layouts
 (Magic, capacitance only) in every converter bench; every other block is its
 schematic with estimated wire loads. The model_agreement row and the error maps come from the
@@ -41,33 +41,39 @@ electrode live.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| error_100k_typ: error after trim, 100 kHz, 20 to 200 nA peak | at most 4 % | 3.81 % | typ | met, drawn blocks extracted |
-| error_100k: the same at every corner | at most 6 % | 3.81 % | typ (3.62 % slow_cold, 1.60 % fast_hot) | met, drawn blocks extracted |
-| error_1m: error after trim, 1 MHz, 50 nA peak | at most 15 % | 10.9 % | slow_cold | met, drawn blocks extracted |
-| error_100k_stretch: 4 % at every corner (stretch) | at most 4 % | 3.81 % | typ | met, gates nothing |
-| error_2m_stretch: 2 MHz, 100 nA peak (stretch) | at most 15 % | 20.8 % | slow_cold (12.4 % at typ) | missed, gates nothing |
+| error_100k_typ: error after trim, 100 kHz, 20 to 200 nA peak | at most 4 % | 3.80 % | typ | met, drawn blocks extracted |
+| error_100k: the same at every corner | at most 6 % | 3.80 % | typ (2.67 % slow_cold, 1.59 % fast_hot) | met, drawn blocks extracted |
+| error_1m: error after trim, 1 MHz, 50 nA peak | at most 15 % | 10.04 % | slow_cold (9.21 % typ, 9.78 % fast_hot) | met, drawn blocks extracted |
+| error_100k_stretch: 4 % at every corner (stretch) | at most 4 % | 3.80 % | typ | met, gates nothing |
+| error_2m_stretch: 2 MHz, 100 nA peak (stretch) | at most 15 % | 20.0 % | slow_cold (12.5 % at typ) | missed, gates nothing |
 | ripple_50k: 50 kHz, 200 nA peak | at most 10 % | 6.35 % | fast_hot | met |
 | startup_leave: reset to 10 nA from a zero filter | at most 3000 us | 14.9 us | slow_cold | met |
-| startup_final: 100 nA DC, 2.95 to 3 ms | at most 3 % | 1.37 % | fast_hot | met |
-| error_mismatch: 100 nA peak, 10 fixed seeds | at most 6 % | 1.23 % | typ, sample 2 | met |
-| mismatch_20n: the same seeds at 20 nA peak | at most 6 % | 6.37 % | typ, sample 2 (the other nine within 4.8 %) | pending |
-| mismatch_50n: the same seeds at 50 nA peak | at most 6 % | 3.65 % | typ, sample 2 | met |
-| mismatch_limit: seeds that raise LIMIT | 0 | 1 | typ, sample 1 (offset trim at its end) | pending |
-| error_untrimmed: 100 nA before trim (stretch) | none | 0.9 to 13.9 % | typ, 10 seeds | reported |
-| power: 200 nA peak, comparator gated, logic idle | at most 8 uW | 3.92 uW | typ | met |
+| startup_final: 100 nA DC, 2.95 to 3 ms | at most 3 % | 1.38 % | fast_hot | met |
+| error_mismatch: 100 nA peak, 10 fixed seeds | at most 6 % | 2.93 % | typ, sample 6 | met |
+| mismatch_20n: the same seeds at 20 nA peak | at most 6 % | 10.7 % | typ, sample 6, which raises LIMIT (6.50 % at sample 1, the other eight within 5.9 %) | pending |
+| mismatch_50n: the same seeds at 50 nA peak | at most 6 % | 6.32 % | typ, sample 6, which raises LIMIT (the other nine within 3.0 %) | pending |
+| mismatch_limit: seeds that raise LIMIT | 0 | 1 | typ, samples 2, 5 and 9 (offset trim at its end) and 6 (output trim at code 31) | pending |
+| error_untrimmed: 100 nA before trim (stretch) | none | 0.27 to 19.3 % | typ, 10 seeds | reported |
+| power: 200 nA peak, comparator gated, logic idle | at most 8 uW | 3.91 uW | typ | met |
+| comp_idle: the gated comparator's share of it | at most 1 nA | 0.476 nA | typ | met |
 | rect_phase_margin: input loop, Tian's method at 0 and +-200 nA | at least 45 deg | 73.5 deg | fast_hot | met |
-| stability_step_check: overshoot of a 2 nA step on +200 nA | at most 25 % | 6.2 % | fast_hot | met |
+| stability_step_check: overshoot of a 2 nA step on +200 nA | at most 25 % | 6.24 % | fast_hot | met |
 | stability_step_agree: two-pole margin from the step against Tian's | at most 5 deg | 0.48 deg | slow_cold | met |
 | follower_phase_margin, nodeb_phase_margin | at least 45 deg | 84.0 deg, 63.8 deg | slow_cold, typ | met where the loop has gain |
-| loops_gain: bias points with no loop gain | 0 | 2 | slow_cold, fast_hot | pending (follower amplifier at its rail at +-200 nA) |
+| loops_gain: bias points with no loop gain | 0 | 2 | slow_cold, fast_hot (1 at typ) | pending (follower amplifier at its rail at +-200 nA) |
 | decide_wrong: comparator decisions one period after a change | 0 | 0 | all corners | met |
-| trip_offset: delivered output at the trip over 100 nA, less one | 0.2 to 0.8 % | 0.45 to 0.60 % | all corners | met |
+| window_wrong: fine decisions over one chopping cycle, halves 1.5 % either side of their mean | 0 | 0 | all corners | met |
+| window_wide_wrong: the same at 4 % | 0 | 2 of 4 | slow_cold, fast_hot (0 at typ) | pending |
+| chop_isq: squarer output in calibration with CHOP toggling every period, over the mean of the halves held apart | 0.998 to 1.002 | 0.99922 to 1.0006 | all corners | met |
+| chop_ratio: calibration current pulled from X through the inverting mirror over the current pushed in directly | 0.995 to 1.005 | 0.99916 | fast_hot | met |
+| servo_overshoot: ICAL pin servo, 2 nA step in the mirror phase | at most 25 % | 9.76 % | slow_cold | met |
+| trip_offset: delivered output at the trip over 100 nA, less one | 0.2 to 0.8 % | 0.45 to 0.59 % | all corners | met |
 | trim steps, codes 0 to 31 | 0.8 to 1.2 % | 0.998 to 1.001 % | all corners | met, trim extracted |
-| iin_park_rail: V(IIN) inside the rails while parked, 100 nA DC | at least 0 mV | 122 mV | slow_cold | met |
-| iin_park_rail_sine: the same with a 200 nA, 50 kHz sine | at least 0 mV | 61 mV | slow_cold | met |
-| leak_out_code0, leak_out_code31: switch leakage into OUT | at most 50 pA | 20 pA, 35 pA | fast_hot | met |
-| leak_vcp: net current into VCP, injector idle | at most 50 pA | 29 pA | slow_cold | met, lpf extracted |
-| leak_x | at most 50 pA | 14 pA | fast_hot | met |
+| iin_park_rail: V(IIN) inside the rails while parked, 100 nA DC | at least 0 mV | 292 mV | fast_hot | met |
+| iin_park_rail_sine: the same with a 200 nA, 50 kHz sine | at least 0 mV | 281 mV | fast_hot | met |
+| leak_out_code0, leak_out_code31: switch leakage into OUT | at most 50 pA | 19.6 pA, 34.7 pA | fast_hot | met |
+| leak_vcp: net current into VCP, injector idle | at most 50 pA | 40.5 pA | typ | met, lpf extracted |
+| leak_x | at most 50 pA | 13.8 pA | fast_hot | met |
 | rect_ms_20n_100k, rect_ms_50n_1m | 0.98 to 1.02, at least 0.85 | 1.016, 1.009 | fast_hot | met |
 | rect_half_mismatch | at most 2 % | 1.16 % | slow_cold | met |
 | accuracy_extracted: drawn blocks simulated as extracted | 3 | 3 | every corner | met |
@@ -75,15 +81,15 @@ electrode live.
 | kosa_sqdiv sqdiv_law (block alone, extracted) | at most 0.8 % | 1.75 % | fast_hot | pending, DRC and LVS clean |
 | kosa_lpf lpf_copy_ratio (block alone, extracted) | at most 1 % | 2.09 % | fast_hot | pending, DRC and LVS clean |
 | own rule check: LU.b and wide-metal spacing on the three drawn blocks | 0 | 0, 0 | | met |
-| planted faults: no_half_step, swapped_equaliser, offset_not_reset, offset_sign, trim_missing_via | caught | caught | | met |
-| headroom_vds, headroom_amp_rail, loop_law | 0 mV, 100 mV, 0.8 % | -278 mV, 3.6 mV, 4.1 % | slow_cold, slow_cold, fast_hot | pending |
+| planted faults: no_half_step, swapped_equaliser, offset_not_reset, offset_sign, slow_direct, trim_missing_via | caught | caught | | met |
+| headroom_vds, headroom_amp_rail, loop_law | 0 mV, 100 mV, 0.8 % | -121.8 mV, 35.8 mV, 4.09 % | slow_cold, fast_hot, fast_hot | pending (the headroom bench still meets ngspice's transient fallback at slow_cold and typ) |
 | logic_reset: unknown outputs after reset, and calibrations after a reset unlike the power-up one (Icarus, logic bench) | 0 | 0 | 11 resets, 6 repeated calibrations | met |
-| logic_bench: failed checks of the bench around the model, judged from the planted part (the same run) | 0 | 19 | 274 calibrations | pending (15 loaded codes off the RMS code of both halves, up to 0.93 LSB, L6 and T7; 4 LIMIT on trimmable parts, A2) |
+| logic_bench: failed checks of the bench around the model, judged from the planted part (the same run) | 0 | 0 | 274 calibrations; worst loaded code 0.539 LSB from the RMS code of both halves, 0.562 allowed | met |
 | logic_offset: halves more than one LSB from their mean at the loaded offset trim (the same run) | 0 | 0 | 274 calibrations | met |
-| flow_violations, flow_slack: kosa_cal through the stock flow, each corner on its own extraction (flow/run.sh) | 0, at least 0 ns | 0, 0.174 ns | hold at the fast corner (min RC) | met |
-| model_agreement: model against transistors at the model's code, 20 to 200 nA peak, 100 kHz (model and extracted core) | at most 1.5 pp | 0.96 pp | fast_hot (0.65 typ, 0.90 slow_cold) | met |
-| model against transistors at 50 nA peak, 1 MHz (a figure, no row) | | 2.75 pp | slow_cold (0.45 typ, 1.63 fast_hot) | reported |
-| calibrated code, transistors against model | | 15, 18, 12 against 16, 19, 13 | typ, slow_cold, fast_hot | reported |
+| flow_violations, flow_slack: kosa_cal through the stock flow, each corner on its own extraction (flow/run.sh) | 0, at least 0 ns | 0, 0.183 ns | hold at the fast corner (min RC) | met |
+| model_agreement: model against transistors at the model's code, 20 to 200 nA peak, 100 kHz (model and extracted core) | at most 1.5 pp | 0.94 pp | fast_hot (0.61 typ, 0.73 slow_cold) | met |
+| model against transistors at 50 nA peak, 1 MHz (a figure, no row) | | 2.52 pp | slow_cold (0.56 typ, 1.66 fast_hot) | reported |
+| calibrated code, transistors against model | | 15, 19, 12 against 16, 18, 13 | typ, slow_cold, fast_hot | reported |
 
 The datasheet, `doc/datasheet.rst`, gives the electrical characteristics, the
 curves, the model's error maps and the area. The open rows and parts, with their best figures, are in `signoff/pending`,
