@@ -231,7 +231,7 @@ Findings of our own
    * - N12
      - A whole CI run took about 47 minutes on 8 cores, against the 30 that the specification aims at. Two thirds of the time was the converter's calibration transients on 780 MOS instances.
      - the CI run
-     - The mismatch run's calibrations at reltol 1e-3, which reached the same codes; the sine calibration folded into the accuracy bench; the unused DC trip sweep dropped; fewer fingers in kosa_lpf and kosa_ztrim (design note "Calibration sessions at reltol 1e-3"). The mismatch run calibrates at reltol 1e-3 first again, and a calibration that stops with a time step too small is rerun at the other tolerance (design note "Calibration stops in the mismatch run"). The clean-clone CI run now takes 2,421 s, within the 45 minutes aimed at since the chopped fine pass and its benches, but not within 30.
+     - The mismatch run's calibrations at reltol 1e-3, which reached the same codes; the sine calibration folded into the accuracy bench; the unused DC trip sweep dropped; fewer fingers in kosa_lpf and kosa_ztrim (design note "Calibration sessions at reltol 1e-3"). The mismatch run calibrates at reltol 1e-3 first again, and a calibration that stops with a time step too small is rerun at the other tolerance (design note "Calibration stops in the mismatch run"). The clean-clone CI run now takes 2,421 s, within the 45 minutes aimed at since the chopped fine pass and its benches, but not within 30. A second run of the same benches took 2,869 s with the same figures and step counts, each step about a third slower, so the margin to 45 minutes depends on the machine.
 
 Review of the drawn core
 ------------------------

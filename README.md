@@ -29,7 +29,8 @@ every converter bench simulates them as their extracted layouts.
 ## Results
 
 Every figure below comes from `signoff run` on the configurations in
-`signoff/`, run whole by `.ci/run` from a clean clone (2,421 s on 8 cores).
+`signoff/`, run whole by `.ci/run` from a clean clone (2,421 s on 8 cores; a second run of the same
+benches gave the same figures and step counts in 2,869 s, each step about a third slower).
 kosa_sqdiv, kosa_lpf and kosa_trim are simulated as their extracted layouts
 (Magic, capacitance only) in every converter bench; every other block is its
 schematic with estimated wire loads. The model_agreement row and the error maps come from the
