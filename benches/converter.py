@@ -81,8 +81,8 @@ OPTIONS = "method=gear reltol=1e-4 gmin=1e-13"
 # mismatch seeds, 2 and 5 stop at reltol 1e-4 and 6 at 1e-3. Where both ran through they loaded the
 # same code and offset (design note "Calibration stops in the mismatch run").
 LOOSE_OPTIONS = "method=gear reltol=1e-3 gmin=1e-13"
-# the accuracy and electrode runs calibrate at 1e-4 first (their slow_cold calibration stopped at
-# 1e-3), the mismatch run at 1e-3 first, which takes a third fewer steps
+# the accuracy and typical runs calibrate at 1e-4 first (the accuracy run's slow_cold calibration
+# stopped at 1e-3), the mismatch run at 1e-3 first, which takes a third fewer steps
 TIGHT_FIRST = (OPTIONS, LOOSE_OPTIONS)
 LOOSE_FIRST = (LOOSE_OPTIONS, OPTIONS)
 
@@ -297,6 +297,11 @@ def reltol(options):
     return re.search(r"reltol=\S+", options).group(0)
 
 
+def held_deck(name, control):
+    """kosa_core at a held code, with the probes on VCP whose currents CASE writes."""
+    return deck(f"{name}: kosa_core at a held code", BENCH, "\n".join(control), logic=False, probes=True)
+
+
 def converter_run(name, cases, untrimmed=(), electrode=None, tolerances=TIGHT_FIRST):
     """Calibrate with kosa_cal, then run each (amplitude, frequency) case at the code found.
 
@@ -316,17 +321,17 @@ def converter_run(name, cases, untrimmed=(), electrode=None, tolerances=TIGHT_FI
         control = "save v(iin) v(cal)\n" + control
         bench = electrode_param(*electrode)
     retry = ""
-    first, second = tolerances
+    options, rerun_options = tolerances
     try:
-        calibration = run(f"{name}_cal", deck(f"{name}: calibration by kosa_cal", bench, control, options=first))
+        calibration = run(f"{name}_cal", deck(f"{name}: calibration by kosa_cal", bench, control, options=options))
     except SimulationError as exc:
         if "timestep too small" not in str(exc).lower():
             raise
         stop = re.search(r"time = ([0-9.eE+-]+)", str(exc))
         at = f" at {float(stop.group(1)) * 1e6:.1f} us" if stop else ""
-        retry = f"calibration at {reltol(first)} stopped with a time step too small{at}, rerun at {reltol(second)}"
-        calibration = run(f"{name}_cal_retry", deck(f"{name}: calibration by kosa_cal, {reltol(second)}", bench,
-                                                    control, options=second))
+        retry = f"calibration at {reltol(options)} stopped with a time step too small{at}, rerun at {reltol(rerun_options)}"
+        calibration = run(f"{name}_cal_retry", deck(f"{name}: calibration by kosa_cal, {reltol(rerun_options)}",
+                                                    bench, control, options=rerun_options))
     code = int(round(printed(calibration, "code")))
     offset = int(round(printed(calibration, "offset")))
 
@@ -377,7 +382,7 @@ def held_run(name, code, offset, cases, untrimmed=()):
         control.append("alterparam fixcode=16\nalterparam fixoffset=0")
         for amplitude, frequency in untrimmed:
             add_case(amplitude, frequency, True)
-    output = run(name, deck(f"{name}: kosa_core at a held code", BENCH, "\n".join(control), logic=False, probes=True))
+    output = run(name, held_deck(name, control))
 
     result = {"cases": [], "untrimmed": []}
     folder = Path(environment()["SIGNOFF_DIR"])

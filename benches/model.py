@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from converter import (BENCH, CASE, ROOT, SimulationError, case_reading, deck, environment, printed,
+from converter import (CASE, ROOT, SimulationError, case_reading, environment, held_deck, printed,
                        run as ngspice, settle_time)
 from measure import waves
 
@@ -675,8 +675,7 @@ def held_sines(name, code, offset, cases):
         plans.append(plan)
         control.append(CASE.format(apk=amplitude, frq=frequency, step=f"{plan['step']:.6g}",
                                    stop=f"{plan['stop']:.9g}", file=plan["file"], probes="", fingerprint=""))
-    _, wall = run(name, deck(f"{name}: kosa_core at a held code", BENCH, "\n".join(control), logic=False,
-                             probes=True))
+    _, wall = run(name, held_deck(name, control))
 
     errors, balances, points, simulated = [], [], 0, 0.0
     folder = Path(environment()["SIGNOFF_DIR"])
